@@ -1,0 +1,56 @@
+# ==========================================================
+# thd.py  THD of a transient tone over whole cycles
+# ==========================================================
+import argparse
+import sys
+
+import numpy as np
+
+from wave import WaveError, read_columns, run_file
+
+
+def thd_db(time, signal, frequency, start, harmonics=9, points_per_cycle=512):
+    """THD in dB of `signal` over the whole cycles that end at the last sample."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if np.any(np.diff(time) <= 0):
+        raise WaveError("time is not increasing")
+    cycles = int(np.floor((time[-1] - start) * frequency + 1e-9))
+    if cycles < 1:
+        raise WaveError("less than one whole cycle after the start time")
+    if points_per_cycle < 2 * (harmonics + 1):
+        raise WaveError("too few points per cycle for the harmonics asked")
+
+    # uniform grid over whole cycles
+    begin = time[-1] - cycles / frequency
+    grid = begin + np.arange(cycles * points_per_cycle) / (frequency * points_per_cycle)
+    samples = np.interp(grid, time, signal)
+
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    fundamental = spectrum[cycles]
+    if fundamental <= 0:
+        raise WaveError("no fundamental")
+    harmonic_bins = [cycles * order for order in range(2, harmonics + 1)]
+    power = sum(spectrum[index] ** 2 for index in harmonic_bins if index < len(spectrum))
+    return 10 * np.log10(max(power, 1e-300) / fundamental**2)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("table", help="wrdata file with time and the differential output")
+    parser.add_argument("--frequency", type=float, default=1e6)
+    parser.add_argument("--start", type=float, required=True, help="settling time in s")
+    parser.add_argument("--name", default="thd_db")
+    options = parser.parse_args()
+    try:
+        rows = np.array(read_columns(run_file(options.table), 2))
+        value = thd_db(rows[:, 0], rows[:, 1], options.frequency, options.start)
+    except WaveError as error:
+        print(f"thd: {error}", file=sys.stderr)
+        return 1
+    print(f"{options.name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

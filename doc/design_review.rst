@@ -1,0 +1,119 @@
+.. ==========================================================
+.. design_review.rst  Review findings and the runs that cover them
+.. ==========================================================
+
+=============================
+Design review of the filter
+=============================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed before design work against the specification alone. Each
+finding below is a case that failed on the plan as first written, with its fix and
+the run that now covers it. A bench named here is a deck in ``bench/`` run by
+``signoff run signoff/filter.toml``, and a row is a row of that configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 10 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - Six OTA units cannot simulate the floating inductor, so nodeL integrates
+       without feedback and the DC gain is far from 0 dB.
+     - blocking
+     - Eight units: two input units in parallel, two terminations and four gyrator
+       units.
+     - ``ac`` bench, row ``gain_typ`` (0 dB within 0.5 dB at tt) and row ``fc_typ``.
+   * - R2
+     - The cutoff budget left out rppd tc2 and the 1 pF output load, and at the
+       crossings of the ranges no centre fits every case.
+     - blocking at the crossings
+     - C3 is drawn with the load taken out, and the cutoff is centred at 9.73 MHz.
+       A crossing that misses is listed with its figure.
+     - ``ac`` at slow_cold and fast_hot (row ``fc``); the crossings are not run
+       yet and stand in ``signoff/pending``.
+   * - R3
+     - An output resistance of only a few times 1/Gm lowers the cutoff by several
+       percent at slow_cold.
+     - risk
+     - Gm times rout of at least 200 per output at code 31.
+     - ``unit`` bench, row ``unit_gm_rout`` at slow_cold.
+   * - R4
+     - OTA excess phase was missing from the cutoff and ratio budgets; each degree
+       at 10 MHz moves the cutoff and the code ratio by about 2%.
+     - risk
+     - Cc in the input stage cancels the stage's own lead, and the unit's phase
+       at 10 MHz is held within 1 degree.
+     - ``unit`` bench, rows ``unit_phase_typ`` and ``unit_phase``; ``tune`` bench
+       (row ``fc_ratio``).
+   * - R5
+     - Breaking one OTA's CMFB while the others on the node stay closed hides the
+       real loop, and node1 and nodeL carry only parasitic CM capacitance.
+     - blocking
+     - The CM sense of every OTA on a node is broken at once, at node1, nodeL and
+       node3, and the least margin is printed.
+     - ``cmfb`` bench, row ``pm_cmfb`` at every corner.
+   * - R6
+     - A model built from one ideal pair sees near-perfect cancellation, and the
+       transient's numerical floor lies near the circuit's own THD.
+     - risk to the model agreement
+     - The THD bench's floor is shown on a linear rppd and cap_cmim deck with the
+       same source, step and tolerances.
+     - ``floor`` bench, row ``thd_floor`` (at most -60 dB). The model is not built
+       yet and stands in ``signoff/pending``.
+   * - R7
+     - The capacitor range and node swings of the plan were wrong; nodeL peaks at
+       1.82 times the input with equal units.
+     - risk
+     - Capacitor table corrected, and nodeL scaled by the output-array ratios 0.66
+       and 1.52.
+     - ``ac`` bench, rows ``swing_node1`` and ``swing_nodel`` at tt, and
+       ``stopband`` at every corner.
+   * - R8
+     - The dynamic range at 4 mA falls short of the 60 dB stretch row.
+     - minor
+     - None: the stretch row is recorded as it falls.
+     - The model's ``dr_db``, not built yet (``signoff/pending``).
+   * - R9
+     - At code 0 every output leg is off and the filter nodes have no DC drive,
+       while current still flows.
+     - minor
+     - Code 0 asserts the internal power-down, as pd does.
+     - ``wake`` bench, second run from code 0 to code 31, row ``code_wake``.
+
+2. Findings of the second review
+================================
+
+A second reading of the plan found two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 10 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - S1
+     - Codes 2 to 30 were never simulated. With the 16-unit group driven from
+       bit 3, code 8 turns on 24 units and code 16 none, yet the cutoff at code 31
+       and the ratio to code 1 do not change.
+     - blocking
+     - The ``tune`` bench also runs codes 2, 4, 8 and 16 and prints the worst
+       deviation of the cutoff per code step from its code-31 value.
+     - Row ``code_steps`` (at most 10%); planted fault F1 must fail it.
+   * - S2
+     - The cutoff depends on the 1 pF output load, which the port table did not
+       state. With 2 pF or 0.2 pF per output the cutoff leaves 8 to 12 MHz at a
+       locked corner.
+     - risk
+     - The load is stated in the port table and the datasheet as 1 pF per output
+       within 10%, including wiring.
+     - Row ``fc_load``: ``ac`` at 0.9 pF and 1.1 pF per output, every corner.

@@ -1,0 +1,10 @@
+# ==========================================================
+# conftest.py  Import path for the measurement scripts
+# ==========================================================
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+CASES = os.path.join(ROOT, "tests", "cases")
