@@ -39,6 +39,8 @@ meas ac swing1 max node1
 meas ac swingl max nodel
 meas ac swing3 max node3
 
+wrdata response.txt vdb(out)
+
 echo "gain_db = $&gain_db"
 echo "fc_mhz = $&fc_mhz"
 echo "stop_db = $&stop_db"

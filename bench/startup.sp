@@ -30,7 +30,7 @@ xsense sense ntail 0 0 sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u 
 .save i(vsense) v(outp) v(outn)
 
 .control
-tran 20n 110u 0 100n
+tran 10n 110u 0 10n
 let master = -i(vsense)
 meas tran final avg master from=105u to=110u
 let i_master_ua = final * 1e6

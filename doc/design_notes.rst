@@ -52,3 +52,25 @@ defined state and wake-up always starts from it. For the inner nodes of the outp
 groups, every bench runs with ``rshunt=1e12`` (1 Tohm from every node to ground),
 which is at least three orders of magnitude below the conductance of any node that
 sets a figure (the output of one unit at code 1 is about 110 Mohm).
+
+5. Operating point lost at low codes, and start-up stalled on the ramp
+======================================================================
+
+The DC operating point of the whole filter converged at code 31 and failed at
+codes 1, 2 and 4, and the ``startup`` ramp stopped with 'timestep too small' near
+vdd = 1.7 V. Both came from the code switches that pass pcas and ncas to the
+cascode gates of the output groups. The pcas switch was a PMOS, whose gate drive is
+only pcas itself (about vdd - 1.6 V), and the ncas switch an NMOS, whose drive is
+vdd - ncas. Below a supply of about 2.4 V the output cascodes were starved while the
+reference side (which takes pcas and ncas directly) was not, the sinks overpowered
+the sources, every ladder node collapsed towards vss and the input stages pumped
+their G2 current into vcm. That false state lies on the path that gmin and source
+stepping follow, and the ramp crosses it. pcas now passes through an NMOS and ncas
+through a PMOS, so each switch keeps its drive at any supply; every code then
+converges at every corner. The PMOS on ncas is weak (about 280 kohm on), which is
+harmless for a static gate but is listed for a re-check of the high-frequency
+output resistance.
+
+The ``startup`` bench still needs a 10 ns maximum step at fast_hot: with 100 ns
+the ramp stops just after the bias core switches on near vdd = 0.84 V, while ntail
+rises by 0.6 V within about 1 us. The bench runs with the 10 ns step.

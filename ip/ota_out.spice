@@ -73,25 +73,27 @@ xnon4     snkn4     cmgate   vss       vss    sg13_hv_nmos w={19.2u*k} l=0.7u ng
 
 * ---------------------------------------------------------- cascode gate switches
 * A group is on with its cascode gates on pcas and ncas, off with them on the rails.
-xsp0      pcg0      sn0      pcas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pcas passes through an NMOS and ncas through a PMOS, so that each switch keeps its
+* gate drive at low supply; the other polarity starves the outputs on a supply ramp.
+xsp0      pcg0      sp0      pcas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup0      pcg0      sp0      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn0      ncg0      sp0      ncas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn0      ncg0      sn0      ncas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn0      ncg0      sn0      vss       vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsp1      pcg1      sn1      pcas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp1      pcg1      sp1      pcas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup1      pcg1      sp1      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn1      ncg1      sp1      ncas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn1      ncg1      sn1      ncas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn1      ncg1      sn1      vss       vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsp2      pcg2      sn2      pcas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp2      pcg2      sp2      pcas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup2      pcg2      sp2      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn2      ncg2      sp2      ncas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn2      ncg2      sn2      ncas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn2      ncg2      sn2      vss       vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsp3      pcg3      sn3      pcas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp3      pcg3      sp3      pcas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup3      pcg3      sp3      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn3      ncg3      sp3      ncas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn3      ncg3      sn3      ncas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn3      ncg3      sn3      vss       vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsp4      pcg4      sn4      pcas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp4      pcg4      sp4      pcas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup4      pcg4      sp4      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn4      ncg4      sp4      ncas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn4      ncg4      sn4      ncas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn4      ncg4      sn4      vss       vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---------------------------------------------------------- CMFB
