@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tune thd wake supply startup cmfb master floor unit
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: sim test pytest signoff pending unit crossings plots clean
+.PHONY: sim test pytest signoff pending unit results clean
 
 # every bench once at the typical corner
 sim:
@@ -37,12 +37,10 @@ unit:
 		signoff sim $(CONFIG) unit --corner $$corner || exit 1; \
 	done
 
-# shortest benches at the crossings of the specification's ranges
-crossings:
-	bash bench/crossings.sh
-
-plots:
-	$(PYTHON) doc/plots.py
-
 clean:
 	rm -rf build
+
+# README table and datasheet plot from the last whole sign-off run
+results:
+	$(PYTHON) doc/results.py --markdown README.md --rst doc/datasheet.rst
+	$(PYTHON) doc/plots.py

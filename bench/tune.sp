@@ -21,6 +21,8 @@ vsourcen sourcen vcm dc 0 ac 0.5 180
 xdut vdd 0 inp inn outp outn vcm code4 code3 code2 code1 code0 pd filter
 
 .control
+* operating points by a short transient where Newton alone fails
+optran 1 1 1 5n 10u 0
 op
 let supply = v(vsupply)
 set high = "$&supply"

@@ -53,24 +53,39 @@ groups, every bench runs with ``rshunt=1e12`` (1 Tohm from every node to ground)
 which is at least three orders of magnitude below the conductance of any node that
 sets a figure (the output of one unit at code 1 is about 110 Mohm).
 
-5. Operating point lost at low codes, and start-up stalled on the ramp
-======================================================================
+5. Output arrays starved on a supply ramp
+=========================================
 
-The DC operating point of the whole filter converged at code 31 and failed at
-codes 1, 2 and 4, and the ``startup`` ramp stopped with 'timestep too small' near
-vdd = 1.7 V. Both came from the code switches that pass pcas and ncas to the
-cascode gates of the output groups. The pcas switch was a PMOS, whose gate drive is
-only pcas itself (about vdd - 1.6 V), and the ncas switch an NMOS, whose drive is
+The ``startup`` ramp stopped with 'timestep too small' near vdd = 1.7 V, and the
+DC operating point failed at codes 1, 2 and 4. The code switches passed pcas to the
+PMOS cascode gates through a PMOS, whose gate drive is only pcas itself (about
+vdd - 1.6 V), and ncas to the NMOS cascode gates through an NMOS, whose drive is
 vdd - ncas. Below a supply of about 2.4 V the output cascodes were starved while the
 reference side (which takes pcas and ncas directly) was not, the sinks overpowered
 the sources, every ladder node collapsed towards vss and the input stages pumped
-their G2 current into vcm. That false state lies on the path that gmin and source
-stepping follow, and the ramp crosses it. pcas now passes through an NMOS and ncas
-through a PMOS, so each switch keeps its drive at any supply; every code then
-converges at every corner. The PMOS on ncas is weak (about 280 kohm on), which is
-harmless for a static gate but is listed for a re-check of the high-frequency
-output resistance.
+their G2 current into vcm. pcas now passes through an NMOS, whose drive does not
+fall with the supply.
 
-The ``startup`` bench still needs a 10 ns maximum step at fast_hot: with 100 ns
-the ramp stops just after the bias core switches on near vdd = 0.84 V, while ntail
-rises by 0.6 V within about 1 us. The bench runs with the 10 ns step.
+A PMOS pass device on ncas was tried next. At 1 um it is about 280 kohm on, and
+the NMOS cascode gates then follow their sources at high frequency: the CMFB
+margin at node1 fell to 15.5 degrees and wake-up rose to 5.8 us at slow_cold. The
+NMOS sink groups are now switched in their source legs by NMOS switches driven from
+the code lines, with every NMOS cascode gate tied to ncas. Each switch is a quarter
+of the width of the sinks that it carries, and the CMFB diode has an equal switch
+(on while the filter runs), so that every leg drops the same few mV and the sink
+ratio holds. The CMFB margin at node1 is then 62.9 degrees and wake-up 0.88 us at
+slow_cold.
+
+6. Operating point at low codes
+===============================
+
+At codes 1 to 4 the DC operating point of the whole filter still fails Newton,
+gmin stepping and source stepping, although a transient from the code-31 state to
+code 1 settles within 2 us, so the state exists. The default pseudo-transient
+operating point of ngspice (100 ns steps) stops on 'timestep too small', as the
+``startup`` ramp does with 100 ns steps. The ``tune`` bench sets ``optran 1 1 1 5n
+10u 0``, so that an operating point that Newton cannot reach is taken as the state
+after a 10 us transient in 5 ns steps. The filter settles in about 2 us, so that
+state is the settled operating point. The cause of the Newton failure is not found
+yet. The ``startup`` bench runs with a 10 ns maximum step for the same reason; with
+100 ns it stops at fast_hot just after the bias core switches on.

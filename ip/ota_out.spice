@@ -31,70 +31,77 @@ xpdcb     ib        pcas     ib_cas    vdd    sg13_hv_pmos w=18.6u l=1.0u ng=31 
 * outp
 xmop0     srcp0     ia       vdd       vdd    sg13_hv_pmos w={0.6u*k} l=0.6u ng=2 as={0.204p*k} ad={0.114p*k} ps={1.2u*k+1.36u} pd={0.6u*k+0.76u}
 xmcp0     outp      pcg0     srcp0     vdd    sg13_hv_pmos w={1.2u*k} l=1.0u ng=2 as={0.408p*k} ad={0.228p*k} ps={2.4u*k+1.36u} pd={1.2u*k+0.76u}
-xncp0     outp      ncg0     snkp0     vss    sg13_hv_nmos w={1.2u*k} l=1.0u ng=2 as={0.408p*k} ad={0.228p*k} ps={2.4u*k+1.36u} pd={1.2u*k+0.76u}
-xnop0     snkp0     cmgate   vss       vss    sg13_hv_nmos w={1.2u*k} l=0.7u ng=2 as={0.408p*k} ad={0.228p*k} ps={2.4u*k+1.36u} pd={1.2u*k+0.76u}
+xncp0     outp      ncas     snkp0     vss    sg13_hv_nmos w={1.2u*k} l=1.0u ng=2 as={0.408p*k} ad={0.228p*k} ps={2.4u*k+1.36u} pd={1.2u*k+0.76u}
+xnop0     snkp0     cmgate   ss0        vss    sg13_hv_nmos w={1.2u*k} l=0.7u ng=2 as={0.408p*k} ad={0.228p*k} ps={2.4u*k+1.36u} pd={1.2u*k+0.76u}
 xmop1     srcp1     ia       vdd       vdd    sg13_hv_pmos w={1.2u*k} l=0.6u ng=4 as={0.318p*k} ad={0.228p*k} ps={1.8u*k+2.12u} pd={1.2u*k+1.52u}
 xmcp1     outp      pcg1     srcp1     vdd    sg13_hv_pmos w={2.4u*k} l=1.0u ng=4 as={0.636p*k} ad={0.456p*k} ps={3.6u*k+2.12u} pd={2.4u*k+1.52u}
-xncp1     outp      ncg1     snkp1     vss    sg13_hv_nmos w={2.4u*k} l=1.0u ng=4 as={0.636p*k} ad={0.456p*k} ps={3.6u*k+2.12u} pd={2.4u*k+1.52u}
-xnop1     snkp1     cmgate   vss       vss    sg13_hv_nmos w={2.4u*k} l=0.7u ng=4 as={0.636p*k} ad={0.456p*k} ps={3.6u*k+2.12u} pd={2.4u*k+1.52u}
+xncp1     outp      ncas     snkp1     vss    sg13_hv_nmos w={2.4u*k} l=1.0u ng=4 as={0.636p*k} ad={0.456p*k} ps={3.6u*k+2.12u} pd={2.4u*k+1.52u}
+xnop1     snkp1     cmgate   ss1        vss    sg13_hv_nmos w={2.4u*k} l=0.7u ng=4 as={0.636p*k} ad={0.456p*k} ps={3.6u*k+2.12u} pd={2.4u*k+1.52u}
 xmop2     srcp2     ia       vdd       vdd    sg13_hv_pmos w={2.4u*k} l=0.6u ng=8 as={0.546p*k} ad={0.456p*k} ps={3u*k+3.64u} pd={2.4u*k+3.04u}
 xmcp2     outp      pcg2     srcp2     vdd    sg13_hv_pmos w={4.8u*k} l=1.0u ng=8 as={1.092p*k} ad={0.912p*k} ps={6u*k+3.64u} pd={4.8u*k+3.04u}
-xncp2     outp      ncg2     snkp2     vss    sg13_hv_nmos w={4.8u*k} l=1.0u ng=8 as={1.092p*k} ad={0.912p*k} ps={6u*k+3.64u} pd={4.8u*k+3.04u}
-xnop2     snkp2     cmgate   vss       vss    sg13_hv_nmos w={4.8u*k} l=0.7u ng=8 as={1.092p*k} ad={0.912p*k} ps={6u*k+3.64u} pd={4.8u*k+3.04u}
+xncp2     outp      ncas     snkp2     vss    sg13_hv_nmos w={4.8u*k} l=1.0u ng=8 as={1.092p*k} ad={0.912p*k} ps={6u*k+3.64u} pd={4.8u*k+3.04u}
+xnop2     snkp2     cmgate   ss2        vss    sg13_hv_nmos w={4.8u*k} l=0.7u ng=8 as={1.092p*k} ad={0.912p*k} ps={6u*k+3.64u} pd={4.8u*k+3.04u}
 xmop3     srcp3     ia       vdd       vdd    sg13_hv_pmos w={4.8u*k} l=0.6u ng=16 as={1.002p*k} ad={0.912p*k} ps={5.4u*k+6.68u} pd={4.8u*k+6.08u}
 xmcp3     outp      pcg3     srcp3     vdd    sg13_hv_pmos w={9.6u*k} l=1.0u ng=16 as={2.004p*k} ad={1.824p*k} ps={10.8u*k+6.68u} pd={9.6u*k+6.08u}
-xncp3     outp      ncg3     snkp3     vss    sg13_hv_nmos w={9.6u*k} l=1.0u ng=16 as={2.004p*k} ad={1.824p*k} ps={10.8u*k+6.68u} pd={9.6u*k+6.08u}
-xnop3     snkp3     cmgate   vss       vss    sg13_hv_nmos w={9.6u*k} l=0.7u ng=16 as={2.004p*k} ad={1.824p*k} ps={10.8u*k+6.68u} pd={9.6u*k+6.08u}
+xncp3     outp      ncas     snkp3     vss    sg13_hv_nmos w={9.6u*k} l=1.0u ng=16 as={2.004p*k} ad={1.824p*k} ps={10.8u*k+6.68u} pd={9.6u*k+6.08u}
+xnop3     snkp3     cmgate   ss3        vss    sg13_hv_nmos w={9.6u*k} l=0.7u ng=16 as={2.004p*k} ad={1.824p*k} ps={10.8u*k+6.68u} pd={9.6u*k+6.08u}
 xmop4     srcp4     ia       vdd       vdd    sg13_hv_pmos w={9.6u*k} l=0.6u ng=32 as={1.914p*k} ad={1.824p*k} ps={10.2u*k+12.76u} pd={9.6u*k+12.16u}
 xmcp4     outp      pcg4     srcp4     vdd    sg13_hv_pmos w={19.2u*k} l=1.0u ng=32 as={3.828p*k} ad={3.648p*k} ps={20.4u*k+12.76u} pd={19.2u*k+12.16u}
-xncp4     outp      ncg4     snkp4     vss    sg13_hv_nmos w={19.2u*k} l=1.0u ng=32 as={3.828p*k} ad={3.648p*k} ps={20.4u*k+12.76u} pd={19.2u*k+12.16u}
-xnop4     snkp4     cmgate   vss       vss    sg13_hv_nmos w={19.2u*k} l=0.7u ng=32 as={3.828p*k} ad={3.648p*k} ps={20.4u*k+12.76u} pd={19.2u*k+12.16u}
+xncp4     outp      ncas     snkp4     vss    sg13_hv_nmos w={19.2u*k} l=1.0u ng=32 as={3.828p*k} ad={3.648p*k} ps={20.4u*k+12.76u} pd={19.2u*k+12.16u}
+xnop4     snkp4     cmgate   ss4        vss    sg13_hv_nmos w={19.2u*k} l=0.7u ng=32 as={3.828p*k} ad={3.648p*k} ps={20.4u*k+12.76u} pd={19.2u*k+12.16u}
 * outn
 xmon0     srcn0     ib       vdd       vdd    sg13_hv_pmos w={0.6u*k} l=0.6u ng=2 as={0.204p*k} ad={0.114p*k} ps={1.2u*k+1.36u} pd={0.6u*k+0.76u}
 xmcn0     outn      pcg0     srcn0     vdd    sg13_hv_pmos w={1.2u*k} l=1.0u ng=2 as={0.408p*k} ad={0.228p*k} ps={2.4u*k+1.36u} pd={1.2u*k+0.76u}
-xncn0     outn      ncg0     snkn0     vss    sg13_hv_nmos w={1.2u*k} l=1.0u ng=2 as={0.408p*k} ad={0.228p*k} ps={2.4u*k+1.36u} pd={1.2u*k+0.76u}
-xnon0     snkn0     cmgate   vss       vss    sg13_hv_nmos w={1.2u*k} l=0.7u ng=2 as={0.408p*k} ad={0.228p*k} ps={2.4u*k+1.36u} pd={1.2u*k+0.76u}
+xncn0     outn      ncas     snkn0     vss    sg13_hv_nmos w={1.2u*k} l=1.0u ng=2 as={0.408p*k} ad={0.228p*k} ps={2.4u*k+1.36u} pd={1.2u*k+0.76u}
+xnon0     snkn0     cmgate   ss0        vss    sg13_hv_nmos w={1.2u*k} l=0.7u ng=2 as={0.408p*k} ad={0.228p*k} ps={2.4u*k+1.36u} pd={1.2u*k+0.76u}
 xmon1     srcn1     ib       vdd       vdd    sg13_hv_pmos w={1.2u*k} l=0.6u ng=4 as={0.318p*k} ad={0.228p*k} ps={1.8u*k+2.12u} pd={1.2u*k+1.52u}
 xmcn1     outn      pcg1     srcn1     vdd    sg13_hv_pmos w={2.4u*k} l=1.0u ng=4 as={0.636p*k} ad={0.456p*k} ps={3.6u*k+2.12u} pd={2.4u*k+1.52u}
-xncn1     outn      ncg1     snkn1     vss    sg13_hv_nmos w={2.4u*k} l=1.0u ng=4 as={0.636p*k} ad={0.456p*k} ps={3.6u*k+2.12u} pd={2.4u*k+1.52u}
-xnon1     snkn1     cmgate   vss       vss    sg13_hv_nmos w={2.4u*k} l=0.7u ng=4 as={0.636p*k} ad={0.456p*k} ps={3.6u*k+2.12u} pd={2.4u*k+1.52u}
+xncn1     outn      ncas     snkn1     vss    sg13_hv_nmos w={2.4u*k} l=1.0u ng=4 as={0.636p*k} ad={0.456p*k} ps={3.6u*k+2.12u} pd={2.4u*k+1.52u}
+xnon1     snkn1     cmgate   ss1        vss    sg13_hv_nmos w={2.4u*k} l=0.7u ng=4 as={0.636p*k} ad={0.456p*k} ps={3.6u*k+2.12u} pd={2.4u*k+1.52u}
 xmon2     srcn2     ib       vdd       vdd    sg13_hv_pmos w={2.4u*k} l=0.6u ng=8 as={0.546p*k} ad={0.456p*k} ps={3u*k+3.64u} pd={2.4u*k+3.04u}
 xmcn2     outn      pcg2     srcn2     vdd    sg13_hv_pmos w={4.8u*k} l=1.0u ng=8 as={1.092p*k} ad={0.912p*k} ps={6u*k+3.64u} pd={4.8u*k+3.04u}
-xncn2     outn      ncg2     snkn2     vss    sg13_hv_nmos w={4.8u*k} l=1.0u ng=8 as={1.092p*k} ad={0.912p*k} ps={6u*k+3.64u} pd={4.8u*k+3.04u}
-xnon2     snkn2     cmgate   vss       vss    sg13_hv_nmos w={4.8u*k} l=0.7u ng=8 as={1.092p*k} ad={0.912p*k} ps={6u*k+3.64u} pd={4.8u*k+3.04u}
+xncn2     outn      ncas     snkn2     vss    sg13_hv_nmos w={4.8u*k} l=1.0u ng=8 as={1.092p*k} ad={0.912p*k} ps={6u*k+3.64u} pd={4.8u*k+3.04u}
+xnon2     snkn2     cmgate   ss2        vss    sg13_hv_nmos w={4.8u*k} l=0.7u ng=8 as={1.092p*k} ad={0.912p*k} ps={6u*k+3.64u} pd={4.8u*k+3.04u}
 xmon3     srcn3     ib       vdd       vdd    sg13_hv_pmos w={4.8u*k} l=0.6u ng=16 as={1.002p*k} ad={0.912p*k} ps={5.4u*k+6.68u} pd={4.8u*k+6.08u}
 xmcn3     outn      pcg3     srcn3     vdd    sg13_hv_pmos w={9.6u*k} l=1.0u ng=16 as={2.004p*k} ad={1.824p*k} ps={10.8u*k+6.68u} pd={9.6u*k+6.08u}
-xncn3     outn      ncg3     snkn3     vss    sg13_hv_nmos w={9.6u*k} l=1.0u ng=16 as={2.004p*k} ad={1.824p*k} ps={10.8u*k+6.68u} pd={9.6u*k+6.08u}
-xnon3     snkn3     cmgate   vss       vss    sg13_hv_nmos w={9.6u*k} l=0.7u ng=16 as={2.004p*k} ad={1.824p*k} ps={10.8u*k+6.68u} pd={9.6u*k+6.08u}
+xncn3     outn      ncas     snkn3     vss    sg13_hv_nmos w={9.6u*k} l=1.0u ng=16 as={2.004p*k} ad={1.824p*k} ps={10.8u*k+6.68u} pd={9.6u*k+6.08u}
+xnon3     snkn3     cmgate   ss3        vss    sg13_hv_nmos w={9.6u*k} l=0.7u ng=16 as={2.004p*k} ad={1.824p*k} ps={10.8u*k+6.68u} pd={9.6u*k+6.08u}
 xmon4     srcn4     ib       vdd       vdd    sg13_hv_pmos w={9.6u*k} l=0.6u ng=32 as={1.914p*k} ad={1.824p*k} ps={10.2u*k+12.76u} pd={9.6u*k+12.16u}
 xmcn4     outn      pcg4     srcn4     vdd    sg13_hv_pmos w={19.2u*k} l=1.0u ng=32 as={3.828p*k} ad={3.648p*k} ps={20.4u*k+12.76u} pd={19.2u*k+12.16u}
-xncn4     outn      ncg4     snkn4     vss    sg13_hv_nmos w={19.2u*k} l=1.0u ng=32 as={3.828p*k} ad={3.648p*k} ps={20.4u*k+12.76u} pd={19.2u*k+12.16u}
-xnon4     snkn4     cmgate   vss       vss    sg13_hv_nmos w={19.2u*k} l=0.7u ng=32 as={3.828p*k} ad={3.648p*k} ps={20.4u*k+12.76u} pd={19.2u*k+12.16u}
+xncn4     outn      ncas     snkn4     vss    sg13_hv_nmos w={19.2u*k} l=1.0u ng=32 as={3.828p*k} ad={3.648p*k} ps={20.4u*k+12.76u} pd={19.2u*k+12.16u}
+xnon4     snkn4     cmgate   ss4        vss    sg13_hv_nmos w={19.2u*k} l=0.7u ng=32 as={3.828p*k} ad={3.648p*k} ps={20.4u*k+12.76u} pd={19.2u*k+12.16u}
 
 * ---------------------------------------------------------- cascode gate switches
-* A group is on with its cascode gates on pcas and ncas, off with them on the rails.
-* pcas passes through an NMOS and ncas through a PMOS, so that each switch keeps its
-* gate drive at low supply; the other polarity starves the outputs on a supply ramp.
+* A PMOS group is on with its cascode gates on pcas, off with them on vdd. pcas
+* passes through an NMOS, whose gate drive does not fall with the supply.
 xsp0      pcg0      sp0      pcas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup0      pcg0      sp0      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn0      ncg0      sn0      ncas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn0      ncg0      sn0      vss       vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsp1      pcg1      sp1      pcas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup1      pcg1      sp1      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn1      ncg1      sn1      ncas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn1      ncg1      sn1      vss       vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsp2      pcg2      sp2      pcas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup2      pcg2      sp2      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn2      ncg2      sn2      ncas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn2      ncg2      sn2      vss       vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsp3      pcg3      sp3      pcas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup3      pcg3      sp3      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn3      ncg3      sn3      ncas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn3      ncg3      sn3      vss       vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsp4      pcg4      sp4      pcas      vss    sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xup4      pcg4      sp4      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn4      ncg4      sn4      ncas      vdd    sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn4      ncg4      sn4      vss       vss    sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+
+* ---------------------------------------------------------- sink group switches
+* The sinks are switched in their source legs, with their cascodes held on ncas.
+* Each switch is a quarter of the width that it carries, so every group and the CMFB
+* diode (switched by pdp) drop the same few mV and the sink ratio holds.
+xss0      ss0       sp0      vss       vss    sg13_hv_nmos w={0.6u*k} l=0.45u ng=1 as={0.204p*k} ad={0.204p*k} ps={1.2u*k+0.68u} pd={1.2u*k+0.68u}
+xss1      ss1       sp1      vss       vss    sg13_hv_nmos w={1.2u*k} l=0.45u ng=2 as={0.408p*k} ad={0.408p*k} ps={2.4u*k+1.36u} pd={2.4u*k+1.36u}
+xss2      ss2       sp2      vss       vss    sg13_hv_nmos w={2.4u*k} l=0.45u ng=4 as={0.816p*k} ad={0.816p*k} ps={4.8u*k+2.72u} pd={4.8u*k+2.72u}
+xss3      ss3       sp3      vss       vss    sg13_hv_nmos w={4.8u*k} l=0.45u ng=8 as={1.63p*k} ad={1.63p*k} ps={9.6u*k+5.44u} pd={9.6u*k+5.44u}
+xss4      ss4       sp4      vss       vss    sg13_hv_nmos w={9.6u*k} l=0.45u ng=16 as={3.26p*k} ad={3.26p*k} ps={19.2u*k+10.9u} pd={19.2u*k+10.9u}
+xssd      ssd       pdp      vss       vss    sg13_hv_nmos w={4.2u*k} l=0.45u ng=7 as={1.428p*k} ad={1.428p*k} ps={8.4u*k+4.76u} pd={8.4u*k+4.76u}
+cw_ss0        ss0        vss 2f
+cw_ss1        ss1        vss 2f
+cw_ss2        ss2        vss 2f
+cw_ss3        ss3        vss 2f
+cw_ss4        ss4        vss 2f
+cw_ssd        ssd        vss 2f
 
 * ---------------------------------------------------------- CMFB
 * Tails and the fixed part are copies of both mirror inputs, so the signal
@@ -116,7 +123,7 @@ xcns      cmdump    senn     tailn     tailn  sg13_hv_pmos w=1.2u l=1.0u ng=1 as
 xcnr      cmgate    vcm      tailn     tailn  sg13_hv_pmos w=1.2u l=1.0u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * The sense-side current is mirrored out of cmgate, so the diode carries
 * exactly the fixed part at balance and tail errors do not move the CM.
-xcd       cmgate_cas cmgate   vss       vss    sg13_hv_nmos w={16.8u*k} l=0.7u ng=28 as={3.372p*k} ad={3.192p*k} ps={18u*k+11.24u} pd={16.8u*k+10.64u}
+xcd       cmgate_cas cmgate   ssd        vss    sg13_hv_nmos w={16.8u*k} l=0.7u ng=28 as={3.372p*k} ad={3.192p*k} ps={18u*k+11.24u} pd={16.8u*k+10.64u}
 xcdc      cmgate    ncas     cmgate_cas vss    sg13_hv_nmos w={16.8u*k} l=1.0u ng=28 as={3.372p*k} ad={3.192p*k} ps={18u*k+11.24u} pd={16.8u*k+10.64u}
 xcl       cmdump    cmdump   vss       vss    sg13_hv_nmos w=2.4u l=0.7u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
 xcm       cmgate    cmdump   vss       vss    sg13_hv_nmos w=2.4u l=0.7u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
@@ -152,11 +159,6 @@ cw_pcg1       pcg1       vss 2f
 cw_pcg2       pcg2       vss 2f
 cw_pcg3       pcg3       vss 2f
 cw_pcg4       pcg4       vss 2f
-cw_ncg0       ncg0       vss 2f
-cw_ncg1       ncg1       vss 2f
-cw_ncg2       ncg2       vss 2f
-cw_ncg3       ncg3       vss 2f
-cw_ncg4       ncg4       vss 2f
 cw_srcp0      srcp0      vss 1f
 cw_srcp1      srcp1      vss 1f
 cw_srcp2      srcp2      vss 1f

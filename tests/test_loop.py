@@ -1,14 +1,10 @@
 # ==========================================================
 # test_loop.py  Phase margin against known loops
 # ==========================================================
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, run_script
 from loop import least_margin, phase_margin
 from wave import WaveError
 
@@ -52,21 +48,19 @@ def test_least_margin_either_order():
     assert forward == backward == ("nodel", 47.5)
 
 
-def run_script(folder, *pairs):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "loop.py"), *pairs],
-                          env=environment, capture_output=True, text=True)
-
-
 def write_loop(path, frequency, gain):
     np.savetxt(path, np.column_stack([frequency, gain.real, gain.imag]))
+
+
+def loop_script(folder, *pairs):
+    return run_script("loop.py", folder, *pairs)
 
 
 def test_script_prints_least(tmp_path):
     write_loop(tmp_path / "a.txt", *two_pole(1000, 1e4, 3e6))
     write_loop(tmp_path / "b.txt", *two_pole(1000, 1e4, 300e6))
     for order in (("a=a.txt", "b=b.txt"), ("b=b.txt", "a=a.txt")):
-        result = run_script(tmp_path, *order)
+        result = loop_script(tmp_path, *order)
         assert result.returncode == 0
         name, _, value = result.stdout.strip().splitlines()[-1].partition(" = ")
         assert name == "pm_deg"
@@ -74,11 +68,11 @@ def test_script_prints_least(tmp_path):
 
 
 def test_missing_table_fails(tmp_path):
-    result = run_script(tmp_path, "node1=loop1.txt")
+    result = loop_script(tmp_path, "node1=loop1.txt")
     assert result.returncode != 0
     assert "pm_deg" not in result.stdout
 
 
 def test_garbled_table_fails():
-    result = run_script(CASES, "node1=garbled_loop.txt")
+    result = loop_script(CASES, "node1=garbled_loop.txt")
     assert result.returncode != 0

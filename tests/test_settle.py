@@ -1,14 +1,10 @@
 # ==========================================================
 # test_settle.py  Settling time against known steps
 # ==========================================================
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, run_script
 from settle import settle_time
 from wave import WaveError
 
@@ -40,18 +36,16 @@ def test_unsettled_record_fails():
         settle_time(time, signal, 1e-6, 0.02)
 
 
-def run_script(folder, table):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    command = [sys.executable, os.path.join(ROOT, "bench", "settle.py"), table, "--start", "1e-6",
-               "--signal", "master:rel:0.02", "--signal", "cm:abs:0.02"]
-    return subprocess.run(command, env=environment, capture_output=True, text=True)
+def settle_script(folder, table):
+    return run_script("settle.py", folder, table, "--start", "1e-6",
+                      "--signal", "master:rel:0.02", "--signal", "cm:abs:0.02")
 
 
 def test_script_takes_the_later_signal(tmp_path):
     time, master = step()
     common = 1.65 + 0.5 * np.exp(-np.clip(time - 1e-6, 0, None) / (3 * TAU))
     np.savetxt(tmp_path / "wake.txt", np.column_stack([time, master, time, common]))
-    result = run_script(tmp_path, "wake.txt")
+    result = settle_script(tmp_path, "wake.txt")
     assert result.returncode == 0
     name, _, value = result.stdout.strip().splitlines()[-1].partition(" = ")
     assert name == "t_wake_us"
@@ -59,11 +53,11 @@ def test_script_takes_the_later_signal(tmp_path):
 
 
 def test_missing_table_fails(tmp_path):
-    result = run_script(tmp_path, "wake.txt")
+    result = settle_script(tmp_path, "wake.txt")
     assert result.returncode != 0
     assert "t_wake_us" not in result.stdout
 
 
 def test_garbled_table_fails():
-    result = run_script(CASES, "garbled_wave.txt")
+    result = settle_script(CASES, "garbled_wave.txt")
     assert result.returncode != 0

@@ -1,14 +1,10 @@
 # ==========================================================
 # test_thd.py  THD measurement against known signals
 # ==========================================================
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, run_script
 from thd import thd_db
 from wave import WaveError
 
@@ -54,27 +50,25 @@ def test_too_short_record_fails():
         thd_db(time, signal, FREQUENCY, 4.5e-6)
 
 
-def run_script(folder, table):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "thd.py"), table,
-                           "--start", "2e-6"], env=environment, capture_output=True, text=True)
+def thd_script(folder, table):
+    return run_script("thd.py", folder, table, "--start", "2e-6")
 
 
 def test_script_prints_figure(tmp_path):
     time, signal = tone(0.002, 0.0)
     np.savetxt(tmp_path / "thd.txt", np.column_stack([time, signal]))
-    result = run_script(tmp_path, "thd.txt")
+    result = thd_script(tmp_path, "thd.txt")
     assert result.returncode == 0
     assert result.stdout.strip() == "thd_db = -40.00"
 
 
 def test_missing_table_fails(tmp_path):
-    result = run_script(tmp_path, "thd.txt")
+    result = thd_script(tmp_path, "thd.txt")
     assert result.returncode != 0
     assert "thd_db" not in result.stdout
 
 
 def test_garbled_table_fails():
-    result = run_script(CASES, "garbled_wave.txt")
+    result = thd_script(CASES, "garbled_wave.txt")
     assert result.returncode != 0
     assert "thd_db" not in result.stdout
