@@ -117,3 +117,28 @@ A second reading of the plan found two more cases.
      - The load is stated in the port table and the datasheet as 1 pF per output
        within 10%, including wiring.
      - Row ``fc_load``: ``ac`` at 0.9 pF and 1.1 pF per output, every corner.
+
+3. Changes to the plan since the reviews
+========================================
+
+Two block changes moved numbers of the plan, and each was checked against the
+cases that it touches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Case checked
+     - Test or run that covers it
+   * - Output array ratio 2.0 at code 31 instead of 1.0 (design note 1), so ota_out
+       draws about 190 uA instead of 150 uA.
+     - Supply current at tt against 4 mA; Gm times rout, which is unchanged because
+       the unit current and Gm both double.
+     - ``supply`` bench (row ``idd``); ``unit`` bench (row ``unit_gm_rout``).
+   * - NMOS sink groups switched in their source legs, cascode gates on ncas
+       (design note 5).
+     - CMFB margin at node1 and wake-up at slow_cold, where the weak pass device
+       had failed; sink ratio at codes 1 to 16.
+     - ``cmfb`` and ``wake`` benches at every corner; ``tune`` bench (rows
+       ``fc_ratio`` and ``code_steps``).

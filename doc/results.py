@@ -14,16 +14,16 @@ class ResultsError(Exception):
     pass
 
 
-def load_rows(config_path):
-    """Rows of a configuration and of the files it includes, in order."""
+def load_rows(config_path, origin="project"):
+    """Rows of a configuration and of the files it includes, in order, each with its origin."""
     rows = []
     with open(config_path, "rb") as handle:
         config = tomllib.load(handle)
     root = os.path.dirname(os.path.dirname(os.path.abspath(config_path)))
     included = config.get("include")
     if included:
-        rows += load_rows(os.path.join(root, included))
-    rows += config.get("spec", [])
+        rows += load_rows(os.path.join(root, included), origin="specification")
+    rows += [dict(row, origin=origin) for row in config.get("spec", [])]
     return rows
 
 
@@ -82,7 +82,7 @@ def table(rows, values):
             source = sorted({netlist for _, _, netlist in measured})
         else:
             worst_text, source = "not run", []
-        kind = "stretch" if row.get("stretch") else "binding"
+        kind = "stretch" if row.get("stretch") else row.get("origin", "project")
         lines.append([row["name"], kind, limit_text(row), row.get("unit", ""), *cells,
                       worst_text, ", ".join(source)])
     return lines
