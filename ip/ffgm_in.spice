@@ -55,7 +55,7 @@ xm16  s4    ntail  vss   vss  sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=
 * ---------------------------------------------------------
 * The pole at the Rref nodes makes vR lag, so the error pairs lead the
 * output current by about 0.9 degree at 10 MHz. Cc couples each input
-* to its own output node and cancels the lead (about 0.06 degree per fF).
+* to its own output node and cancels that phase lead (about 0.06 degree per fF).
 xcca  inp   ia     cap_cmim w=3.1u l=3.1u
 xccb  inn   ib     cap_cmim w=3.1u l=3.1u
 
