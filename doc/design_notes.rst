@@ -20,7 +20,8 @@ side carries only half of the differential current ia - ib, so the differential
 output current was g/2 times the input. The array now has a total ratio of 2.0 at
 code 31 (two fingers per unit, and the sinks and the CMFB fixed part doubled with
 them, so that the CMFB balance and loop gain are unchanged). ota_out then draws
-190 uA at tt instead of the 150 uA of the plan, and the supply budget still holds.
+190 uA at tt (a bench of the cell alone, outside the project) instead of 150 uA, and
+the ``supply`` bench still gives 2.56 mA for the whole filter at tt.
 
 2. Master loop gain read near 0 dB
 ==================================
