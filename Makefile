@@ -6,8 +6,10 @@ CONFIG  := signoff/filter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tune thd wake supply startup cmfb master floor unit
 CORNERS := tt slow_cold fast_hot
+CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,ss_hot_passives_high,ff_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES := ac tune unit cmfb master wake startup supply thd
 
-.PHONY: sim test pytest signoff pending unit results clean
+.PHONY: sim test pytest signoff pending unit crossings results clean
 
 # every bench once at the typical corner
 sim:
@@ -36,6 +38,16 @@ unit:
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) unit --corner $$corner || exit 1; \
 	done
+
+# every block's bench at the crossings of the ranges, outside CI; the
+# table goes into the datasheet whether the rows are met or not
+crossings:
+	@status=0; \
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out build/crossings -j 4 || status=$$?; \
+	$(PYTHON) doc/results.py --config bench/crossings.toml --values build/crossings/spec/values.csv \
+		--corners $(CROSSINGS) --table crossings --rst doc/datasheet.rst || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@
 import pytest
 
 from conftest import CASES
-from results import ResultsError, load_values, worst
+from results import ResultsError, load_values, table, worst
 
 FC = {"name": "fc", "min": 8, "max": 12}
 THD = {"name": "thd", "max": -40}
@@ -30,3 +30,19 @@ def test_missing_values_fail(tmp_path):
 def test_garbled_values_fail():
     with pytest.raises(ResultsError):
         load_values(f"{CASES}/garbled_values.csv")
+
+
+def test_swept_corner_shows_its_worst():
+    values = {"fc": [("cross cload=0.9p", 11.97, "schematic"), ("cross cload=1.1p", 11.84, "schematic"),
+                     ("tt", 9.71, "schematic")]}
+    for order in (values["fc"], list(reversed(values["fc"]))):
+        lines = table([dict(FC, origin="project")], {"fc": order}, ["tt", "cross"], measured_only=True)
+        assert lines[0][4:6] == ["9.71", "11.97"]
+        assert lines[0][6] == "11.97 (cross cload=0.9p)"
+
+
+def test_rows_not_run_are_dropped_only_when_asked():
+    rows = [dict(FC, origin="project"), dict(THD, origin="specification")]
+    values = {"fc": [("tt", 9.71, "schematic")]}
+    assert [line[0] for line in table(rows, values, ["tt"], measured_only=True)] == ["fc"]
+    assert table(rows, values)[1][-2] == "not run"
