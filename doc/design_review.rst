@@ -114,9 +114,9 @@ A second reading of the plan found two more cases.
        state. With 2 pF or 0.2 pF per output the cutoff leaves 8 to 12 MHz at a
        locked corner.
      - risk
-     - The load is stated in the port table and the datasheet as 1 pF per output
-       within 10%, including wiring.
-     - Row ``fc_load``: ``ac`` at 0.9 pF and 1.1 pF per output, every corner.
+     - The load is stated in the port table and the datasheet as 1 pF per output,
+       including wiring, first within 10% and within 5% since case T2.
+     - Row ``fc_load``: ``ac`` at 0.95 pF and 1.05 pF per output, every corner.
 
 3. Changes to the plan since the reviews
 ========================================
