@@ -1,7 +1,9 @@
 * ==========================================================
 * ffgm_in.spice  Feedforward linearised input transconductor
 * ==========================================================
-.subckt ffgm_in vdd vss inp inn ia ib ntail vcm
+* ffgm_stage holds the devices and brings out the inner nets. The core
+* draws it; every other copy is ffgm_in, which adds the wire estimates.
+.subckt ffgm_stage vdd vss inp inn ia ib ntail vcm s1 s2 s3 s4 ra rb pg nr
 
 * ---------------------------------------------------------
 * G1 main pair
@@ -59,9 +61,13 @@ xm16  s4    ntail  vss   vss  sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=
 xcca  inp   ia     cap_cmim w=3.1u l=3.1u
 xccb  inn   ib     cap_cmim w=3.1u l=3.1u
 
+.ends ffgm_stage
+
 * ---------------------------------------------------------
-* Wire estimates
+* Undrawn copy with wire estimates
 * ---------------------------------------------------------
+.subckt ffgm_in vdd vss inp inn ia ib ntail vcm
+xstage vdd vss inp inn ia ib ntail vcm s1 s2 s3 s4 ra rb pg nr ffgm_stage
 cw_s1 s1    vss    2f
 cw_s2 s2    vss    2f
 cw_s3 s3    vss    2f
@@ -70,5 +76,4 @@ cw_ra ra    vss    3f
 cw_rb rb    vss    3f
 cw_pg pg    vss    2f
 cw_nr nr    vss    1f
-
 .ends ffgm_in

@@ -62,17 +62,4 @@ xmt8  nr    ntail  vss   vss  sg13_hv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p
 xmt9  pg    vcm    nr    vss  sg13_hv_nmos w=3u   l=2u    ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmt10 pg    pg     vdd   vdd  sg13_hv_pmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------
-cw_na   na    vss  2f
-cw_nb   nb    vss  3f
-cw_cs   cs    vss  2f
-cw_pg   pg    vss  2f
-cw_nr   nr    vss  1f
-cw_vfb  vfb   vss  3f
-cw_vref vref  vss  3f
-cw_ns6  ns6   vss  1f
-cw_ns7  ns7   vss  1f
-
 .ends gm_replica
