@@ -66,14 +66,17 @@ xccb  inn   ib     cap_cmim w=3.1u l=3.1u
 * ---------------------------------------------------------
 * Undrawn copy with wire estimates
 * ---------------------------------------------------------
+* The estimates are the wiring of the same nets in the drawn core,
+* from its capacitance extraction, so every copy sees the Rref pole
+* that the core has.
 .subckt ffgm_in vdd vss inp inn ia ib ntail vcm
 xstage vdd vss inp inn ia ib ntail vcm s1 s2 s3 s4 ra rb pg nr ffgm_stage
-cw_s1 s1    vss    2f
-cw_s2 s2    vss    2f
-cw_s3 s3    vss    2f
-cw_s4 s4    vss    2f
-cw_ra ra    vss    3f
-cw_rb rb    vss    3f
-cw_pg pg    vss    2f
-cw_nr nr    vss    1f
+cw_s1 s1    vss    15f
+cw_s2 s2    vss    18f
+cw_s3 s3    vss    17f
+cw_s4 s4    vss    17f
+cw_ra ra    vss    20f
+cw_rb rb    vss    20f
+cw_pg pg    vss    20f
+cw_nr nr    vss    4f
 .ends ffgm_in
