@@ -90,3 +90,42 @@ after a 10 us transient in 5 ns steps. The filter settles in about 2 us, so that
 state is the settled operating point. The cause of the Newton failure is not found
 yet. The ``startup`` bench runs with a 10 ns maximum step for the same reason; with
 100 ns it stops at fast_hot just after the bias core switches on.
+
+7. Drawn core: rppd without its EXTBlock
+========================================
+
+The first LVS of the drawn core reported every rppd without an EXTBlock
+(111/0). Magic writes the rppd body on PolyRes (128/0) and only the contact
+heads on GatPoly, and Magic writes no EXTBlock at all, so the first added
+shape, over the GatPoly heads alone, missed the body. ``layout/extblock.py`` now
+sizes the union of the GatPoly and PolyRes shapes that touch PolyRes by 0.18 um
+and merges it across the array, and the GDS target runs it after Magic.
+
+8. Drawn core: metal area and latch-up spacing
+==============================================
+
+DRC of the first drawn core gave M2.d and M3.d (metal area under 0.144 um2) on
+the 0.3 um landing pads of the guard-ring via stacks and on the short metal3
+tracks of pbias, pdn, nbias and pdp, which each have one tap. The pads are now
+0.4 um, and every port track runs out to the side of the ring and is at least
+0.6 um long. LU.b (N+ more than 20 um from a p-tap) was reported in the middle
+of the three NMOS rows that share one ring, so p-tap strips now run between
+the rows.
+
+9. Drawn core: wiring on the Rref nodes
+=======================================
+
+The first floorplan put the rppd array beside the transistor rows. It passed
+DRC and LVS, but ra and rb carried 42 fF and 39 fF of wiring, with 14.5 fF
+between them, against the 3 fF estimate of the schematic. The stage THD at tt
+fell from -73.0 dB (schematic) to -67.5 dB, and the unit's excess phase at 10 MHz
+went from +0.94 to -0.67 degree, because the pole at the Rref nodes set by that
+capacitance makes the error pairs lead. The array now sits above the rows, with
+the ra and rb spines under their own stripes and empty tracks on both sides, and
+G2 and the error pairs fed from Rref are placed innermost in their rows. ra and
+rb then carry about 20 fF each with 1.8 fF between them, and the stage THD is
+-70.6 dB at tt. Removing only those two wiring capacitances from the extracted
+netlist gives back -73.1 dB, so they account for the whole loss. The undrawn
+input stages of the other seven units now carry the wiring of the same nets in
+the drawn core as their estimates (20 fF on ra and rb), which moved the cutoff at
+tt from 9.71 MHz to 9.62 MHz.
