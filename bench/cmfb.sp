@@ -19,61 +19,91 @@ vsourcep sourcep vcm 0
 vsourcen sourcen vcm 0
 
 xdut vdd 0 inp inn outp outn vcm code4 code3 code2 code1 code0 pd
-+    n1p n1n nlp nln s1p s1n slp sln s3p s3n feedback reference feedback reference ntail
++    n1p n1n nlp nln s1p s1n slp sln s3p s3n ntail ntail
 +    filter_body
 
-* sense breaks: closed at DC through L, common-mode test signal through C.
-* Each run opens one node's pair and closes the others.
-lbreak1p n1p  s1p 1n
-lbreak1n n1n  s1n 1n
-lbreaklp nlp  slp 1n
-lbreakln nln  sln 1n
-lbreak3p outp s3p 1n
-lbreak3n outn s3n 1n
-cinject1p s1p inject 1a
-cinject1n s1n inject 1a
-cinjectlp slp inject 1a
-cinjectln sln inject 1a
-cinject3p s3p inject 1a
-cinject3n s3n inject 1a
-vinject inject 0 dc 0 ac 1
+* ----------------------------------------------------------
+* loop probes
+* ----------------------------------------------------------
+* Each sense net is driven from its node through a 0 V source, with a current
+* source into the sense side. Every probe is a short until its AC magnitude is
+* set, so no break element is large and the loops stay closed at DC.
+vnode1p s1p n1p  dc 0 ac 0
+vnode1n s1n n1n  dc 0 ac 0
+inode1p 0   s1p  dc 0 ac 0
+inode1n 0   s1n  dc 0 ac 0
+vnodelp slp nlp  dc 0 ac 0
+vnodeln sln nln  dc 0 ac 0
+inodelp 0   slp  dc 0 ac 0
+inodeln 0   sln  dc 0 ac 0
+vnode3p s3p outp dc 0 ac 0
+vnode3n s3n outn dc 0 ac 0
+inode3p 0   s3p  dc 0 ac 0
+inode3n 0   s3n  dc 0 ac 0
 
-.save v(n1p) v(n1n) v(nlp) v(nln) v(outp) v(outn) v(inject)
+.save v(n1p) v(n1n) v(s1p) v(s1n) i(vnode1p) i(vnode1n)
++     v(nlp) v(nln) v(slp) v(sln) i(vnodelp) i(vnodeln)
++     v(outp) v(outn) v(s3p) v(s3n) i(vnode3p) i(vnode3n)
 
 .control
-* node1
-alter lbreak1p = 1k
-alter lbreak1n = 1k
-alter cinject1p = 1
-alter cinject1n = 1
-ac dec 40 1k 10g
-let loop = -(v(n1p) + v(n1n)) / 2 / v(inject)
-wrdata loop_node1.txt loop
-alter lbreak1p = 1n
-alter lbreak1n = 1n
-alter cinject1p = 1a
-alter cinject1n = 1a
+* Two grids per node. Each table holds Tv from the voltage run and Ti from the
+* current run, common mode on both sides.
 
-* nodeL
-alter lbreaklp = 1k
-alter lbreakln = 1k
-alter cinjectlp = 1
-alter cinjectln = 1
-ac dec 40 1k 10g
-let loop = -(v(nlp) + v(nln)) / 2 / v(inject)
-wrdata loop_nodel.txt loop
-alter lbreaklp = 1n
-alter lbreakln = 1n
-alter cinjectlp = 1a
-alter cinjectln = 1a
+* ---------------------------------------------------------- node1
+foreach grid 40 43
+  alter @vnode1p[acmag] = 1
+  alter @vnode1n[acmag] = 1
+  ac dec $grid 1k 10g
+  let tv = -(v(n1p) + v(n1n)) / (v(s1p) + v(s1n))
+  set voltage = $curplot
+  alter @vnode1p[acmag] = 0
+  alter @vnode1n[acmag] = 0
+  alter @inode1p[acmag] = 1
+  alter @inode1n[acmag] = 1
+  ac dec $grid 1k 10g
+  let ti = (i(vnode1p) + i(vnode1n)) / (2 - i(vnode1p) - i(vnode1n))
+  let tv = {$voltage}.tv
+  wrdata loop_node1_{$grid}.txt tv ti
+  alter @inode1p[acmag] = 0
+  alter @inode1n[acmag] = 0
+end
 
-* node3, the output
-alter lbreak3p = 1k
-alter lbreak3n = 1k
-alter cinject3p = 1
-alter cinject3n = 1
-ac dec 40 1k 10g
-let loop = -(v(outp) + v(outn)) / 2 / v(inject)
-wrdata loop_node3.txt loop
+* ---------------------------------------------------------- nodeL
+foreach grid 40 43
+  alter @vnodelp[acmag] = 1
+  alter @vnodeln[acmag] = 1
+  ac dec $grid 1k 10g
+  let tv = -(v(nlp) + v(nln)) / (v(slp) + v(sln))
+  set voltage = $curplot
+  alter @vnodelp[acmag] = 0
+  alter @vnodeln[acmag] = 0
+  alter @inodelp[acmag] = 1
+  alter @inodeln[acmag] = 1
+  ac dec $grid 1k 10g
+  let ti = (i(vnodelp) + i(vnodeln)) / (2 - i(vnodelp) - i(vnodeln))
+  let tv = {$voltage}.tv
+  wrdata loop_nodel_{$grid}.txt tv ti
+  alter @inodelp[acmag] = 0
+  alter @inodeln[acmag] = 0
+end
+
+* ---------------------------------------------------------- node3, the output
+foreach grid 40 43
+  alter @vnode3p[acmag] = 1
+  alter @vnode3n[acmag] = 1
+  ac dec $grid 1k 10g
+  let tv = -(v(outp) + v(outn)) / (v(s3p) + v(s3n))
+  set voltage = $curplot
+  alter @vnode3p[acmag] = 0
+  alter @vnode3n[acmag] = 0
+  alter @inode3p[acmag] = 1
+  alter @inode3n[acmag] = 1
+  ac dec $grid 1k 10g
+  let ti = (i(vnode3p) + i(vnode3n)) / (2 - i(vnode3p) - i(vnode3n))
+  let tv = {$voltage}.tv
+  wrdata loop_node3_{$grid}.txt tv ti
+  alter @inode3p[acmag] = 0
+  alter @inode3n[acmag] = 0
+end
 .endc
 .end

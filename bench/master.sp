@@ -19,22 +19,34 @@ vsourcep sourcep vcm 0
 vsourcen sourcen vcm 0
 
 xdut vdd 0 inp inn outp outn vcm code4 code3 code2 code1 code0 pd
-+    n1p n1n nlp nln n1p n1n nlp nln outp outn fbreplica refreplica fbamplifier refamplifier ntail
++    n1p n1n nlp nln n1p n1n nlp nln outp outn ntail ntaildrive
 +    filter_body
 
-* both amplifier inputs broken, because the reference side moves with the tail too;
-* the test signal drives the feedback input, the reference input is held at AC ground
-lbreakfb  fbreplica  fbamplifier  1k
-lbreakref refreplica refamplifier 1k
-cinject   fbamplifier inject 1
-cground   refamplifier 0 1
-vinject   inject 0 dc 0 ac 1
+* ----------------------------------------------------------
+* loop probe
+* ----------------------------------------------------------
+* The loop is broken where the amplifier output meets the tail line. That one
+* net carries every path of the loop, both replica inputs included. The probe
+* is a short until its AC magnitude is set.
+vtail ntail ntaildrive dc 0 ac 0
+itail 0     ntail      dc 0 ac 0
 
-.save v(fbreplica) v(refreplica) v(inject)
+.save v(ntail) v(ntaildrive) i(vtail)
 
 .control
-ac dec 40 1 10g
-let loop = -(v(fbreplica) - v(refreplica)) / v(inject)
-wrdata loop_master.txt loop
+* two grids, each table holds Tv and Ti
+foreach grid 40 43
+  alter @vtail[acmag] = 1
+  ac dec $grid 1 10g
+  let tv = -v(ntaildrive) / v(ntail)
+  set voltage = $curplot
+  alter @vtail[acmag] = 0
+  alter @itail[acmag] = 1
+  ac dec $grid 1 10g
+  let ti = i(vtail) / (1 - i(vtail))
+  let tv = {$voltage}.tv
+  wrdata loop_master_{$grid}.txt tv ti
+  alter @itail[acmag] = 0
+end
 .endc
 .end

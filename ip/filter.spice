@@ -10,18 +10,18 @@
 
 * ----------------------------------------------------------
 * filter_body: the whole filter, with the common-mode sense
-* nets of every node and the master loop brought out so that
-* loop-gain benches can break them. filter ties them.
+* nets of every node and the master amplifier output brought
+* out so that loop-gain benches can break them. filter ties them.
 * ----------------------------------------------------------
 .subckt filter_body vdd vss inp inn outp outn vcm code4 code3 code2 code1 code0 pd
-+ n1p n1n nlp nln s1p s1n slp sln s3p s3n fbreplica refreplica fbamplifier refamplifier ntail
++ n1p n1n nlp nln s1p s1n slp sln s3p s3n ntail ntaildrive
 
 * control, bias and master
 xcode    vdd vss pd code0 code1 code2 code3 code4 pdn pdp
 +        sp0 sp1 sp2 sp3 sp4 sn0 sn1 sn2 sn3 sn4 code_drv
 xbias    vdd vss pdn pdp nbias pbias ncas pcas vcm bias
-xcore    vdd vss inp inn ia ib ntail vcm pbias nbias pdn pdp fbreplica refreplica core
-xamp     vdd vss fbamplifier refamplifier ntail nbias pdn pdp gm_amp
+xcore    vdd vss inp inn ia ib ntail vcm pbias nbias pdn pdp feedback reference core
+xamp     vdd vss feedback reference ntaildrive nbias pdn pdp gm_amp
 
 * input units: in_a (stage in the core) and in_b, 0 dB passband gain
 xina     vdd vss ia ib n1p n1n s1p s1n vcm pcas ncas nbias pbias pdn pdp
@@ -76,6 +76,6 @@ cw_ntail ntail vss 100f
 * ----------------------------------------------------------
 .subckt filter vdd vss inp inn outp outn vcm code4 code3 code2 code1 code0 pd
 xbody vdd vss inp inn outp outn vcm code4 code3 code2 code1 code0 pd
-+     n1p n1n nlp nln n1p n1n nlp nln outp outn feedback reference feedback reference ntail
++     n1p n1n nlp nln n1p n1n nlp nln outp outn ntail ntail
 +     filter_body
 .ends filter
