@@ -73,10 +73,13 @@ xmb2  mirror  vcm     tail    vss  sg13_hv_nmos w=5u  l=2u ng=1 as=1.7p ad=1.7p 
 xmb3  stage1  tap     tail    vss  sg13_hv_nmos w=5u  l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmb4  mirror  mirror  vdd     vdd  sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmb5  stage1  mirror  vdd     vdd  sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* three mirror units, 30 uA matches the sink with no systematic offset
-xmb6  vcm     stage1  vdd     vdd  sg13_hv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-* 30 uA sink covers a 10 uA load with margin
-xmb7  vcm     nbias   vss     vss  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+* 24 mirror units, 240 uA matches the sink with no systematic offset
+xmb6  vcm     stage1  vdd     vdd  sg13_hv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
+* The 240 uA sink must take the G2 source currents of all eight input
+* stages (about 190 uA) while their pairs are cut off, as at power-up with
+* the ladder below vcm. A weaker sink lets them pull vcm to about 3 V, and
+* then a second DC state holds the ladder at vss.
+xmb7  vcm     nbias   vss     vss  sg13_hv_nmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
 * about 11.7 kohm puts the zero in the left half plane
 xrz   stage1  zero    vss     rppd w=1u l=45u b=0
 * 3.0 pF Miller capacitor
