@@ -80,16 +80,28 @@ slow_cold.
 6. Operating point at low codes
 ===============================
 
-At codes 1 to 4 the DC operating point of the whole filter still fails Newton,
-gmin stepping and source stepping, although a transient from the code-31 state to
-code 1 settles within 2 us, so the state exists. The default pseudo-transient
-operating point of ngspice (100 ns steps) stops on 'timestep too small', as the
-``startup`` ramp does with 100 ns steps. The ``tune`` bench sets ``optran 1 1 1 5n
-10u 0``, so that an operating point that Newton cannot reach is taken as the state
-after a 10 us transient in 5 ns steps. The filter settles in about 2 us, so that
-state is the settled operating point. The cause of the Newton failure is not found
-yet. The ``startup`` bench runs with a 10 ns maximum step for the same reason; with
-100 ns it stops at fast_hot just after the bias core switches on.
+At codes 1 to 4 the DC operating point of the whole filter failed Newton, gmin
+stepping and source stepping, and the ``startup`` ramp at code 1 stopped on
+'timestep too small' at tt and slow_cold. The filter had a second DC state. While
+a ladder node sits below vcm, the G2 pairs of the stages that read it are cut off,
+and their PMOS drain sources push up to about 190 uA through Rref into vcm, which
+the vcm buffer could sink only 30 uA of. vcm then rose to about 3 V, the master
+amplifier left its input range, and the ladder nodes held at vss held themselves
+there, because the CMFB trims the sinks by only about 14%. A DC sweep of the switch
+lines jumps into that state (outputs at 2 mV, vcm at 3.01 V), and forcing vcm lets
+Newton converge at code 1. At code 31 the ladder comes up fast enough to escape it,
+which is why every earlier run at code 31 worked.
+
+The vcm buffer sink and its output device are now sized for 240 uA, more than the
+G2 sources of every stage together. The supply current at tt rose from 2.56 mA to
+2.78 mA. A plain operating point now converges at codes 1 to 4 at tt, slow_cold and
+fast_hot, except at code 4 at slow_cold, where Newton's path from all-zero still
+passes through the region in which vcm is pulled high and a nodeset of vcm alone
+is enough. The ``tune`` bench therefore keeps ``optran 1 1 1 5n 10u 0`` as its
+fallback, so that such a point is taken as the state after a 10 us transient. Wake-up
+and the start-up ramp now run at code 1 as well as code 31 at every corner. Wake-up at
+code 1 takes 3.4 to 3.9 us, set by one output unit slewing the ladder common mode up
+from vss.
 
 7. Drawn core: rppd without its EXTBlock
 ========================================
@@ -129,3 +141,21 @@ netlist gives back -73.1 dB, so they account for the whole loss. The undrawn
 input stages of the other seven units now carry the wiring of the same nets in
 the drawn core as their estimates (20 fF on ra and rb), which moved the cutoff at
 tt from 9.71 MHz to 9.62 MHz.
+
+10. Common-mode loop gain read off numerical noise
+=================================================
+
+The ``cmfb`` bench broke each sense line with 1 kH and injected through 1 F. At
+100 MHz the capacitor's admittance is about 6e8 S against micro-siemens in the
+circuit, so the AC solve kept only a digit or two near unity gain. The node1 curve
+crossed unity 29 times at tt and read 65.1 degrees, and at fast_hot moved to -30 C it
+read 43.3 degrees. Each sense line is now driven through a 0 V source with a current
+source into the sense side, and ``bench/loop.py`` combines the voltage and current
+injection ratios as Middlebrook's double injection ("Measurement of loop gain in
+feedback systems", Middlebrook). Each loop is swept on two grids, 40 and 43 points per
+decade, and the post script fails when the margins differ by more than 0.5 degree or
+the gain crosses unity more than once. The margins are now 60.4 degrees at node1 at
+tt and 60.0 degrees at fast_hot moved to -30 C, with the two grids within 0.01 degree.
+The ``master`` bench had read smoothly, but its inductor loaded the replica at low
+frequency, so it is broken the same way where the amplifier output meets the tail
+line, which carries every path of the loop.
