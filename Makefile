@@ -10,7 +10,7 @@ CORNERS := tt slow_cold fast_hot
 CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,ss_hot_passives_high,ff_cold_passives_low,ff_hot_passives_high
 CROSSING_BENCHES := ac tune unit cmfb master wake startup supply thd
 
-.PHONY: sim test pytest signoff pending unit crossings results layout picture clean
+.PHONY: sim test pytest signoff pending unit crossings mismatch study results layout picture clean
 
 # every bench once at the typical corner
 sim: layout
@@ -49,6 +49,31 @@ crossings: layout
 	$(PYTHON) doc/results.py --config bench/crossings.toml --values build/crossings/spec/values.csv \
 		--corners $(CROSSINGS) --table crossings --rst doc/datasheet.rst || exit 1; \
 	exit $$status
+
+# 30 fixed mismatch seeds of the thd bench at tt, outside CI; the table
+# of every seed goes into the datasheet, failed seeds too
+mismatch: layout
+	@status=0; \
+	signoff sim $(CONFIG) thd --corner tt --samples 30 --out build/mismatch -j 6 || status=$$?; \
+	$(PYTHON) doc/seeds.py build/mismatch --seeds 30 --limit -38 --rst doc/datasheet.rst || status=1; \
+	exit $$status
+
+# which devices' mismatch sets the output common mode and the THD, one
+# group at a time on fixed seeds (design notes 11 and 12), outside CI
+STUDY := $(PYTHON) bench/mismatch_groups.py
+study: layout
+	signoff sim $(CONFIG) ac --corner tt --samples 2 --schematic --out build/study/ac_run -j 2
+	signoff sim $(CONFIG) thd --corner tt --samples 2 --schematic --out build/study/thd_run -j 2
+	$(STUDY) build/study/ac_run/spec/ac/tt_sample_1 bench/groups/cm.txt --seeds 12 \
+		--figure cm_offset_mv -j 6 --out build/study/cm > build/study/cm.txt && cat build/study/cm.txt
+	$(STUDY) build/study/ac_run/spec/ac/tt_sample_1 bench/groups/cm_cmfb.txt --seeds 12 \
+		--figure cm_offset_mv -j 6 --out build/study/cm_cmfb > build/study/cm_cmfb.txt && cat build/study/cm_cmfb.txt
+	$(STUDY) build/study/thd_run/spec/thd/tt_sample_1 bench/groups/thd.txt --seeds 8 \
+		--figure thd_db,hd2_db,hd3_db --post "python3 $(CURDIR)/bench/thd.py thd.txt --start 2e-6" \
+		-j 6 --out build/study/thd > build/study/thd.txt && cat build/study/thd.txt
+	$(STUDY) build/study/thd_run/spec/thd/tt_sample_1 bench/groups/master.txt --seeds 6 \
+		--figure thd_db,hd2_db,hd3_db --post "python3 $(CURDIR)/bench/thd.py thd.txt --start 2e-6" \
+		-j 6 --out build/study/master > build/study/master.txt && cat build/study/master.txt
 
 # drawn core: Magic writes the GDS, then EXTBlock goes over the rppd array
 layout: build/layout/core.gds

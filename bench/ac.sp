@@ -22,6 +22,11 @@ vsourcen sourcen vcm dc 0 ac 0.5 180
 xdut vdd 0 inp inn outp outn vcm code4 code3 code2 code1 code0 pd filter
 
 .control
+* output common mode against vcm at the operating point
+op
+let cm_offset_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+echo "cm_offset_mv = $&cm_offset_mv"
+
 ac dec 100 10k 300meg
 let out = v(outp) - v(outn)
 meas ac gain_db find vdb(out) at=100k

@@ -9,8 +9,9 @@ import numpy as np
 from wave import WaveError, read_columns, run_file
 
 
-def thd_db(time, signal, frequency, start, harmonics=9, points_per_cycle=512):
-    """THD in dB of `signal` over the whole cycles that end at the last sample."""
+def harmonic_ratios(time, signal, frequency, start, harmonics=9, points_per_cycle=512):
+    """Each harmonic 2 .. `harmonics` over the fundamental, as power ratios,
+    from the whole cycles of `signal` that end at the last sample."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if np.any(np.diff(time) <= 0):
@@ -30,9 +31,22 @@ def thd_db(time, signal, frequency, start, harmonics=9, points_per_cycle=512):
     fundamental = spectrum[cycles]
     if fundamental <= 0:
         raise WaveError("no fundamental")
-    harmonic_bins = [cycles * order for order in range(2, harmonics + 1)]
-    power = sum(spectrum[index] ** 2 for index in harmonic_bins if index < len(spectrum))
-    return 10 * np.log10(max(power, 1e-300) / fundamental**2)
+    ratios = {}
+    for order in range(2, harmonics + 1):
+        index = cycles * order
+        if index < len(spectrum):
+            ratios[order] = spectrum[index] ** 2 / fundamental**2
+    return ratios
+
+
+def db(power_ratio):
+    return 10 * np.log10(max(power_ratio, 1e-300))
+
+
+def thd_db(time, signal, frequency, start, harmonics=9, points_per_cycle=512):
+    """THD in dB of `signal` over the whole cycles that end at the last sample."""
+    ratios = harmonic_ratios(time, signal, frequency, start, harmonics, points_per_cycle)
+    return db(sum(ratios.values()))
 
 
 def main():
@@ -44,11 +58,15 @@ def main():
     options = parser.parse_args()
     try:
         rows = np.array(read_columns(run_file(options.table), 2))
-        value = thd_db(rows[:, 0], rows[:, 1], options.frequency, options.start)
+        ratios = harmonic_ratios(rows[:, 0], rows[:, 1], options.frequency, options.start)
     except WaveError as error:
         print(f"thd: {error}", file=sys.stderr)
         return 1
-    print(f"{options.name} = {value:.2f}")
+    # the total, then the second and third harmonics apart: HD2 comes from
+    # asymmetry (mismatch), HD3 from the odd curvature left after cancellation
+    print(f"{options.name} = {db(sum(ratios.values())):.2f}")
+    print(f"hd2_db = {db(ratios[2]):.2f}")
+    print(f"hd3_db = {db(ratios[3]):.2f}")
     return 0
 
 

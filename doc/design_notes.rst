@@ -159,3 +159,34 @@ tt and 60.0 degrees at fast_hot moved to -30 C, with the two grids within 0.01 d
 The ``master`` bench had read smoothly, but its inductor loaded the replica at low
 frequency, so it is broken the same way where the amplifier output meets the tail
 line, which carries every path of the loop.
+
+11. Output common mode under mismatch
+=====================================
+
+The ``ac`` bench prints the output common mode against vcm at the operating point
+(``cm_offset_mv``). Balanced, it is -5.0 mV at tt; on the 8 fixed seeds of the row
+``cm_offset_mismatch`` it spread over tens of millivolts. ``bench/mismatch_groups.py``
+reran the schematic ``ac`` deck of a tt mismatch sample on seeds 1 to 12 with
+mismatch left on in one group of devices at a time (``mm_ok=0`` on every other kit
+device). The spreads (one sigma) were 45.9 mV with every device drawn, 40.2 mV from
+the CMFB diode alone (xcd, its cascode and its switch), 14.9 mV from the fixed part,
+13.6 mV from the sink arrays, 12.2 mV from the sense-side mirror (xcl, xcm), 9.1 mV
+from the source arrays, 4.4 mV from the CMFB pairs, and nothing from the tails, the
+input stages or the rest of the filter.
+
+Cause: each unit's CMFB is a diode-loaded pair with a finite transconductance G_cm
+from the output common mode to the sink current, and a current error eps I between
+the fixed part and the sources, or between the diode and the sinks, moves the common
+mode by eps I / G_cm. The CM loop crosses unity at G_cm / C_cm, so at a given
+crossing the offset is eps I / (2 pi f_u C_cm): only better matching of the diode,
+the fixed part and the arrays, or more common-mode capacitance on the nodes, lowers
+it. Doubling G_cm (tails, pairs and the sense-side mirror twice as wide) left the
+loop at fast_hot moved to -30 C with 32.7 degrees instead of 60.0. An integrating
+CMFB would remove the finite gain, but two to four units share each ladder node,
+and integrators with different offsets on one node drive each other to the rails.
+
+Status: the row ``cm_offset_mismatch`` (within 50 mV of vcm on each seed) is not met
+and is listed in ``signoff/pending`` with its figure. Attempt 1 is the doubled G_cm
+above. The next attempts are common-mode capacitance from node1 and nodeL to vss
+taken out of C1 and CL (so that G_cm can rise at the same crossing), and a diode and
+fixed part of more area at the same current density.

@@ -46,18 +46,26 @@ xgl3     vdd vss nlp nln outp outn s3p s3n vcm ntail pcas ncas nbias pbias pdn p
 +        sp0 sp1 sp2 sp3 sp4 sn0 sn1 sn2 sn3 sn4 ota k=1.52
 
 * ladder capacitors, anti-parallel cap_cmim halves (1.5 fF/um2)
-xc1a     n1p n1n cap_cmim w=27.25u l=27.25u
-xc1b     n1n n1p cap_cmim w=27.25u l=27.25u
-xcla     nlp nln cap_cmim w=22.45u l=22.45u
-xclb     nln nlp cap_cmim w=22.45u l=22.45u
-xc3a     outp outn cap_cmim w=24.24u l=24.24u
-xc3b     outn outp cap_cmim w=24.24u l=24.24u
+* node1 and nodeL carry part of C1 and CL as capacitors to vss on each
+* side (1.3 pF and 0.5 pF), which add half their value to the ladder and
+* give the CMFB loops, four and two units on these nodes, the common-mode
+* capacitance for their G_cm (design note 11)
+xc1a     n1p n1n cap_cmim w=22.75u l=22.75u
+xc1b     n1n n1p cap_cmim w=22.75u l=22.75u
+xcla     nlp nln cap_cmim w=20.33u l=20.33u
+xclb     nln nlp cap_cmim w=20.33u l=20.33u
+xg1p     n1p vss cap_cmim w=29.15u l=29.15u
+xg1n     n1n vss cap_cmim w=29.15u l=29.15u
+xglp     nlp vss cap_cmim w=18.14u l=18.14u
+xgln     nln vss cap_cmim w=18.14u l=18.14u
+xc3a     outp outn cap_cmim w=24.03u l=24.03u
+xc3b     outn outp cap_cmim w=24.03u l=24.03u
 
 * transmission zero, node1 to node3 on each side
-xc2pa    n1p outp cap_cmim w=5.69u l=5.69u
-xc2pb    outp n1p cap_cmim w=5.69u l=5.69u
-xc2na    n1n outn cap_cmim w=5.69u l=5.69u
-xc2nb    outn n1n cap_cmim w=5.69u l=5.69u
+xc2pa    n1p outp cap_cmim w=5.64u l=5.64u
+xc2pb    outp n1p cap_cmim w=5.64u l=5.64u
+xc2na    n1n outn cap_cmim w=5.64u l=5.64u
+xc2nb    outn n1n cap_cmim w=5.64u l=5.64u
 
 * wire estimates of the ladder nodes
 cw_n1p   n1p vss 20f

@@ -21,8 +21,12 @@ xma4  ts    pb     vdd   vdd  sg13_hv_pmos w=10u  l=2u    ng=2 as=3.4p  ad=1.9p 
 * dominant pole, so no compensation capacitor is placed.
 xma5  mir   vref   ts    vdd  sg13_hv_pmos w=20u  l=2u    ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
 xma6  ntail vfb    ts    vdd  sg13_hv_pmos w=20u  l=2u    ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
-xma7  mir   mir    vss   vss  sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xma8  ntail mir    vss   vss  sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The mirror's offset, referred to the inputs, moves gm R by its share of
+* the replica step: 8u/4u keeps the W/L of 2u/1u at sixteen times the area,
+* a quarter of the Vt mismatch. Its pole at mir stays far above the loop's
+* crossing, which the ntail line sets.
+xma7  mir   mir    vss   vss  sg13_hv_nmos w=8u   l=4u    ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xma8  ntail mir    vss   vss  sg13_hv_nmos w=8u   l=4u    ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * ---------------------------------------------------------
 * Power-down

@@ -6,9 +6,12 @@
 * ---------------------------------------------------------
 * Step string
 * ---------------------------------------------------------
-* 1.5 uA gives a 37.5 mV step across R2, which holds the square-law
-* curvature error of the pair near 0.2 percent.
-xmt6  ns6   pbias  vdd   vdd  sg13_hv_pmos w=3u   l=2u    ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 3 uA gives a 75 mV step across R2. The replica pair's offset, the
+* sources' and gm_amp's errors move gm R by their share of the step, and
+* on mismatch seeds they set the filter's HD3 (design note 12); a 75 mV
+* step halves that for a square-law curvature error of about 0.8 percent.
+* Two fingers of the former 3u unit keep the density of the pbias mirror.
+xmt6  ns6   pbias  vdd   vdd  sg13_hv_pmos w=6u   l=2u    ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xmt11 vref  pdn    ns6   vdd  sg13_hv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * R3 and R2 are two units each and R1 four units on each side, so
@@ -23,7 +26,7 @@ xr2b  n2    nb     vss  rppd w=1u l=48.4u b=0
 * mismatch. Both power-down switches sit on the drain side to leave the
 * mirror ratios alone.
 xmt12 vcm   pdp    ns7   vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt7  ns7   nbias  vss   vss  sg13_hv_nmos w=1.5u l=2u    ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmt7  ns7   nbias  vss   vss  sg13_hv_nmos w=3u   l=2u    ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
 * ---------------------------------------------------------
 * Replica pair and tail

@@ -107,26 +107,32 @@ cw_ssd        ssd        vss 2f
 * Tails and the fixed part are copies of both mirror inputs, so the signal
 * cancels and the currents follow the mirror DC over corners and k. The
 * fixed part and the diode have the finger density of the outputs and sinks.
-xtpa      tailp     ia       vdd       vdd    sg13_hv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtna      tailn     ia       vdd       vdd    sg13_hv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* A current error eps I between fixed part and sources, or diode and sinks,
+* moves the output CM by eps I / G_cm, so the tails are four fingers: G_cm
+* four times that of one finger keeps the CM within about 20 mV of vcm under
+* mismatch, and the CM capacitors on node1 and nodeL hold the crossing.
+xtpa      tailp     ia       vdd       vdd    sg13_hv_pmos w=1.2u l=0.6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+xtna      tailn     ia       vdd       vdd    sg13_hv_pmos w=1.2u l=0.6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
 xfa       fixa      ia       vdd       vdd    sg13_hv_pmos w={4.2u*k} l=0.6u ng=14 as={0.888p*k} ad={0.798p*k} ps={4.8u*k+5.92u} pd={4.2u*k+5.32u}
 xfca      cmgate    pcas     fixa      vdd    sg13_hv_pmos w={8.4u*k} l=1.0u ng=14 as={1.776p*k} ad={1.596p*k} ps={9.6u*k+5.92u} pd={8.4u*k+5.32u}
-xtpb      tailp     ib       vdd       vdd    sg13_hv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtnb      tailn     ib       vdd       vdd    sg13_hv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtpb      tailp     ib       vdd       vdd    sg13_hv_pmos w=1.2u l=0.6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+xtnb      tailn     ib       vdd       vdd    sg13_hv_pmos w=1.2u l=0.6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
 xfb       fixb      ib       vdd       vdd    sg13_hv_pmos w={4.2u*k} l=0.6u ng=14 as={0.888p*k} ad={0.798p*k} ps={4.8u*k+5.92u} pd={4.2u*k+5.32u}
 xfcb      cmgate    pcas     fixb      vdd    sg13_hv_pmos w={8.4u*k} l=1.0u ng=14 as={1.776p*k} ad={1.596p*k} ps={9.6u*k+5.92u} pd={8.4u*k+5.32u}
-* Pairs 1.2u/1u stay linear over +-150 mV and keep the loop near 60 MHz at
-* N = 4. Bulk on the own tail for headroom at slow_cold.
-xcps      cmdump    senp     tailp     tailp  sg13_hv_pmos w=1.2u l=1.0u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcpr      cmgate    vcm      tailp     tailp  sg13_hv_pmos w=1.2u l=1.0u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcns      cmdump    senn     tailn     tailn  sg13_hv_pmos w=1.2u l=1.0u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcnr      cmgate    vcm      tailn     tailn  sg13_hv_pmos w=1.2u l=1.0u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* Pairs of four 1.2u/1u fingers stay linear over +-150 mV at the tails'
+* density and keep the loop near 75 MHz at N = 4. Bulk on the own tail for
+* headroom at slow_cold.
+xcps      cmdump    senp     tailp     tailp  sg13_hv_pmos w=4.8u l=1.0u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u
+xcpr      cmgate    vcm      tailp     tailp  sg13_hv_pmos w=4.8u l=1.0u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u
+xcns      cmdump    senn     tailn     tailn  sg13_hv_pmos w=4.8u l=1.0u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u
+xcnr      cmgate    vcm      tailn     tailn  sg13_hv_pmos w=4.8u l=1.0u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u
 * The sense-side current is mirrored out of cmgate, so the diode carries
-* exactly the fixed part at balance and tail errors do not move the CM.
+* exactly the fixed part at balance and tail errors do not move the CM. The
+* mirror xcl, xcm has 16 fingers for the tails' current at their density.
 xcd       cmgate_cas cmgate   ssd        vss    sg13_hv_nmos w={16.8u*k} l=0.7u ng=28 as={3.372p*k} ad={3.192p*k} ps={18u*k+11.24u} pd={16.8u*k+10.64u}
 xcdc      cmgate    ncas     cmgate_cas vss    sg13_hv_nmos w={16.8u*k} l=1.0u ng=28 as={3.372p*k} ad={3.192p*k} ps={18u*k+11.24u} pd={16.8u*k+10.64u}
-xcl       cmdump    cmdump   vss       vss    sg13_hv_nmos w=2.4u l=0.7u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
-xcm       cmgate    cmdump   vss       vss    sg13_hv_nmos w=2.4u l=0.7u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
+xcl       cmdump    cmdump   vss       vss    sg13_hv_nmos w=9.6u l=0.7u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
+xcm       cmgate    cmdump   vss       vss    sg13_hv_nmos w=9.6u l=0.7u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
 
 * ---------------------------------------------------------- power-down
 xoffa     ia        pdp      vdd       vdd    sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -13,10 +13,10 @@ array set size {
     qtail   {nmos  4    1     1}
     qgate   {nmos  3    2     1}
     return  {nmos  1    0.45  1}
-    sink    {nmos  1.5  2     1}
+    sink    {nmos  3    2     2}
     source  {pmos  4    2     2}
     diode   {pmos  2    2     1}
-    step    {pmos  3    2     1}
+    step    {pmos  6    2     2}
     switch  {pmos  1    0.4   1}
 }
 set rppd_w 1
@@ -274,9 +274,9 @@ set tied_p {vdd vdd vdd}
 set n1 [concat [list "tail $tied_n"] $stage_pairs [list "tail $tied_n"]]
 set n2 [concat [list "tail $tied_n"] $error_pairs [list "tail $tied_n" {qtail nr ntail vss} {qgate pg vcm nr} "qgate $tied_n"]]
 set n3 [concat [list "qtail $tied_n" {qtail rnr ntail vss} {qgate rpg vcm rnr} "tail $tied_n"] $replica_pair \
-    [list "tail $tied_n" {return vcm pdp ns7} {sink ns7 nbias vss} "sink $tied_n"]]
+    [list "tail $tied_n" {return vcm pdp ns7} {sink ns7 nbias vss} {sink ns7 nbias vss} "sink $tied_n"]]
 set ps [concat [list "source $tied_p"] $stage_sources [list "source $tied_p"]]
-set pr [concat [list "source $tied_p"] $replica_sources [list {step ns6 pbias vdd} {switch vref pdn ns6} "step $tied_p"]]
+set pr [concat [list "source $tied_p"] $replica_sources [list {step ns6 pbias vdd} {step ns6 pbias vdd} {switch vref pdn ns6} "step $tied_p"]]
 
 # Tracks from the devices outward. Each of ra and rb, the loaded ends
 # of the reference resistors, has an empty track on either side, since

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, run_script
-from thd import thd_db
+from thd import harmonic_ratios, thd_db
 from wave import WaveError
 
 FREQUENCY = 1e6
@@ -59,7 +59,25 @@ def test_script_prints_figure(tmp_path):
     np.savetxt(tmp_path / "thd.txt", np.column_stack([time, signal]))
     result = thd_script(tmp_path, "thd.txt")
     assert result.returncode == 0
-    assert result.stdout.strip() == "thd_db = -40.00"
+    assert result.stdout.split("\n")[0] == "thd_db = -40.00"
+
+
+def test_harmonics_apart():
+    # HD2 of 0.002 and HD3 of 0.0002 on a 0.2 tone: -40 dB and -60 dB
+    time, signal = tone(0.002, 0.0002)
+    ratios = harmonic_ratios(time, signal, FREQUENCY, 2e-6)
+    assert 10 * np.log10(ratios[2]) == pytest.approx(-40.0, abs=0.05)
+    assert 10 * np.log10(ratios[3]) == pytest.approx(-60.0, abs=0.05)
+
+
+def test_script_prints_harmonics_apart(tmp_path):
+    time, signal = tone(0.0002, 0.002)
+    np.savetxt(tmp_path / "thd.txt", np.column_stack([time, signal]))
+    result = thd_script(tmp_path, "thd.txt")
+    assert result.returncode == 0
+    lines = result.stdout.split("\n")
+    assert "hd2_db = -60.00" in lines
+    assert "hd3_db = -40.00" in lines
 
 
 def test_missing_table_fails(tmp_path):
