@@ -54,7 +54,7 @@ crossings: layout
 # of every seed goes into the datasheet, failed seeds too
 mismatch: layout
 	@status=0; \
-	signoff sim $(CONFIG) thd --corner tt --samples 30 --out build/mismatch -j 6 || status=$$?; \
+	signoff sim $(CONFIG) thd --corner tt --samples 30 --out build/mismatch -j 4 || status=$$?; \
 	$(PYTHON) doc/seeds.py build/mismatch --seeds 30 --limit -38 --rst doc/datasheet.rst || status=1; \
 	exit $$status
 

@@ -50,9 +50,10 @@ device and its switched-off cascode (srcp, srcn, ia_cas, ib_cas of every output
 group) have no DC path at all. Two changes were made. The outputs of every OTA are
 pulled to vss by a small NMOS switch while powered down, so the filter nodes have a
 defined state and wake-up always starts from it. For the inner nodes of the output
-groups, every bench runs with ``rshunt=1e12`` (1 Tohm from every node to ground),
-which is at least three orders of magnitude below the conductance of any node that
-sets a figure (the output of one unit at code 1 is about 110 Mohm).
+groups, every bench runs with ``rshunt`` (from every node to ground), first 1 Tohm
+and now 100 Gohm (note 14), which is about three orders of magnitude below the
+conductance of any node that sets a figure (the output of one unit at code 1 is
+about 110 Mohm).
 
 5. Output arrays starved on a supply ramp
 =========================================
@@ -164,29 +165,101 @@ line, which carries every path of the loop.
 =====================================
 
 The ``ac`` bench prints the output common mode against vcm at the operating point
-(``cm_offset_mv``). Balanced, it is -5.0 mV at tt; on the 8 fixed seeds of the row
-``cm_offset_mismatch`` it spread over tens of millivolts. ``bench/mismatch_groups.py``
-reran the schematic ``ac`` deck of a tt mismatch sample on seeds 1 to 12 with
-mismatch left on in one group of devices at a time (``mm_ok=0`` on every other kit
-device). The spreads (one sigma) were 45.9 mV with every device drawn, 40.2 mV from
-the CMFB diode alone (xcd, its cascode and its switch), 14.9 mV from the fixed part,
-13.6 mV from the sink arrays, 12.2 mV from the sense-side mirror (xcl, xcm), 9.1 mV
-from the source arrays, 4.4 mV from the CMFB pairs, and nothing from the tails, the
-input stages or the rest of the filter.
+(``cm_offset_mv``). Balanced, it was -5.0 mV at tt; on the 8 fixed seeds of the row
+``cm_offset_mismatch`` (core extracted) it ran from -6.1 to +56.6 mV against the
+row's 50 mV. ``make study`` reruns the schematic ``ac`` deck of a tt mismatch sample
+on seeds 1 to 12 with mismatch left on in one group of devices at a time
+(``bench/mismatch_groups.py``, ``mm_ok=0`` on every other kit device). On the
+design before the fix the spreads (one sigma) were 45.9 mV with every device
+drawn, 40.2 mV from the CMFB diode alone (xcd, its cascode and its switch),
+14.9 mV from the fixed part, 13.6 mV from the sink arrays, 12.2 mV from the
+sense-side mirror (xcl, xcm), 9.1 mV from the source arrays, 4.4 mV from the CMFB
+pairs, and nothing from the tails, the input stages or the rest of the filter.
 
 Cause: each unit's CMFB is a diode-loaded pair with a finite transconductance G_cm
 from the output common mode to the sink current, and a current error eps I between
 the fixed part and the sources, or between the diode and the sinks, moves the common
 mode by eps I / G_cm. The CM loop crosses unity at G_cm / C_cm, so at a given
-crossing the offset is eps I / (2 pi f_u C_cm): only better matching of the diode,
-the fixed part and the arrays, or more common-mode capacitance on the nodes, lowers
-it. Doubling G_cm (tails, pairs and the sense-side mirror twice as wide) left the
-loop at fast_hot moved to -30 C with 32.7 degrees instead of 60.0. An integrating
-CMFB would remove the finite gain, but two to four units share each ladder node,
-and integrators with different offsets on one node drive each other to the rails.
+crossing the offset is eps I / (2 pi f_u C_cm). Doubling G_cm alone (tails, pairs and
+the sense-side mirror twice as wide) left the loop at fast_hot moved to -30 C with
+32.7 degrees instead of 60.0 (attempt 1). An integrating CMFB would remove the finite
+gain, but two to four units share each ladder node, and integrators with different
+offsets on one node drive each other to the rails.
 
-Status: the row ``cm_offset_mismatch`` (within 50 mV of vcm on each seed) is not met
-and is listed in ``signoff/pending`` with its figure. Attempt 1 is the doubled G_cm
-above. The next attempts are common-mode capacitance from node1 and nodeL to vss
-taken out of C1 and CL (so that G_cm can rise at the same crossing), and a diode and
-fixed part of more area at the same current density.
+Fix: G_cm four times as large (tails of four fingers, pairs of four 1.2u/1u fingers,
+a 16-finger sense-side mirror), with common-mode capacitance where the loops had
+only parasitics: 1.3 pF from each side of node1 to vss and 0.5 pF from each side
+of nodeL, taken out of C1 and CL so that the ladder keeps its values (attempt 2). The margins
+are now 61.9, 66.4 and 56.7 degrees at tt, slow_cold and fast_hot and 61.7 degrees
+at fast_hot moved to -30 C (``cmfb`` runs with the core extracted), the balanced
+offset is +0.7 mV, and the 8 seeds (core extracted, before the cutoff was
+re-centred) give +3.5 to +18.9 mV. The tails add about 40 uA of supply current, and
+the ladder's MIM area grows from about 3,800 to 5,500 um2.
+
+12. THD under mismatch
+======================
+
+On the 8 fixed seeds of ``thd_mismatch`` (core extracted) the filter gave -59.0 to
+-44.4 dB, where the balanced schematic gives -77 dB with a numerically zero HD2.
+``bench/thd.py`` now prints HD2 and HD3 apart: HD2 was the larger on every seed
+(-60.5 to -44.5 dB), HD3 ran from -67.4 to -59.2 dB. ``make study`` reran the thd
+deck on seeds 1 to 8 with mismatch in one group at a time (schematic). HD2 came from
+the G1 and G2 pairs (worst -48.7 dB, mean -58.6 dB), then the output arrays (-63.6
+dB); the error pairs and the rest of the stage stayed under -81 dB. HD3 came from the
+master (worst -54.9 dB, mean -61.5 dB), then the stage's tails, sources and Rref
+(-64.9 dB). Within the master (seeds 1 to 6) the replica pair gave -56.6 dB, the
+gm_amp mirror -63.5 dB and the replica's drain sources -66.3 dB; the string and the
+rest of gm_amp stayed under -74 dB.
+
+Cause: a unit's output current is f1(v) + f3(v - R f2(v)) for pair curves f1 (G1), f2
+(G2) and f3 (the error pairs). An offset Vos gives a pair an even term b = 3 a3 Vos
+beside its cubic a3, and the second-order residue is (b1 - b2) v^2, which nothing in
+the loop cancels. The cubic residue is (1 - g R) a3 v^3, so every offset in the master,
+as a share of the replica's step across R2, sets HD3.
+
+Fix: the master's errors were reduced against its step. The string carries 3 uA, so
+the step is 75 mV instead of 37.5 mV (square-law chord error about 0.8 percent
+instead of 0.2), and the gm_amp mirror is 8u/4u instead of 2u/1u (the same W/L, a
+quarter of the Vt mismatch). The master's phase margin is now 75.9 to 77.9 degrees.
+On 8 seeds (core extracted; four new capacitors change the order of the draws, so
+seeds are not the same draws as before) the filter gives -62.1 to -45.8 dB, with HD3
+from -89.8 to -59.3 dB (median -70.6 dB against -62.3 dB before) and HD2 still the
+larger, up to -45.8 dB.
+
+Not changed: the G1 and G2 pairs. Four times their area halves the offsets and lowers
+HD2 by 6 dB, but the replica and error pairs must stay identical to G2, since a
+difference d in gm between G2 and G3 leaves a cubic residue d a3. The error pairs'
+gates are the Rref nodes, and 36 um2 more gate on each at about 4.6 fF/um2 adds about
+110 fF there, five times the 20 fF of wiring that cost 2.4 dB of stage THD at tt
+(note 9). The stretch row ``thd_mismatch`` (-38 dB) holds with 7.8 dB to spare, and
+``make mismatch`` records 30 seeds in the datasheet.
+
+13. Cutoff at the extreme crossings
+===================================
+
+With the extracted wiring on the undrawn input stages (note 9), CI gave 7.94 MHz at
+slow_cold moved to 90 C with 1.05 pF on each output (row ``fc_cross_slow``, under the
+8 MHz limit) and 11.82 MHz at fast_hot moved to -30 C with 0.95 pF. Their ratio,
+1.488, is within the window's 1.5, so a centred cutoff keeps about 0.4 percent at
+each end, and the cutoff had been left 1.4 percent low. After the changes of notes
+11 and 12 every ladder capacitor (C1, CL, C3, C2 and the common-mode capacitors) was
+scaled by the same factor, 0.983 in area, towards the geometric centre of the two
+extremes. They now give 8.043 MHz and 11.947 MHz (``ac`` runs with the core
+extracted), 0.54 and 0.44 percent inside the window. The remaining spread is almost
+all the passives' (rppd and MIM from one extreme to the other); the unit's excess
+phase at 10 MHz moves from 0.48 to 0.86 degree over the locked corners.
+
+14. Power-down operating point at fast MOS and -30 C
+====================================================
+
+``make crossings`` found the ``wake`` bench's operating point in power-down failing
+at fast MOS, 3.6 V, -30 C and passives low (crossing ff_cold_passives_low), at code 31
+and at code 1: gmin and source stepping failed and every node came out NaN. The
+locked corners pass, and the same deck converges with the circuit unchanged once
+``rshunt`` is 100 Gohm instead of 1 Tohm. Cause: in power-down the inner nodes of the
+output groups (note 4) are held only by junction leakage, which at fast MOS and
+-30 C is so small that 1 Tohm left them too weakly defined for Newton. The circuit
+is not changed, since those nodes carry no current and start from any level on
+wake-up; the simulator option is now 100 Gohm in both configurations, still about
+900 times the highest node resistance that sets a figure. The crossing's ``wake``
+runs now give a figure (crossings table).

@@ -34,10 +34,10 @@ the run that now covers it. A bench named here is a deck in ``bench/`` run by
      - The cutoff budget left out rppd tc2 and the 1 pF output load, and at the
        crossings of the ranges no centre fits every case.
      - blocking at the crossings
-     - C3 is drawn with the load taken out, and the cutoff is centred at 9.73 MHz.
-       A crossing that misses is listed with its figure.
-     - ``ac`` at slow_cold and fast_hot (row ``fc``); the crossings are not run
-       yet and stand in ``signoff/pending``.
+     - C3 is drawn with the load taken out, and the cutoff is centred between the
+       two extreme crossings (case T2).
+     - ``ac`` at slow_cold and fast_hot (row ``fc``), rows ``fc_cross_slow`` and
+       ``fc_cross_fast``, and the crossings table of the datasheet.
    * - R3
      - An output resistance of only a few times 1/Gm lowers the cutoff by several
        percent at slow_cold.
@@ -142,3 +142,75 @@ cases that it touches.
        had failed; sink ratio at codes 1 to 16.
      - ``cmfb`` and ``wake`` benches at every corner; ``tune`` bench (rows
        ``fc_ratio`` and ``code_steps``).
+
+4. Findings of the third review
+===============================
+
+The first transistor cut was reviewed as a whole: every netlist and bench, the
+waveforms of the ``thd`` and ``wake`` runs at tt, a clean-clone CI run and one run at
+the crossings of the ranges. Each case below is now a row of
+``signoff/filter.toml`` or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 10 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - T1
+     - The ``cmfb`` bench broke the sense lines with 1 kH and 1 F, so the node1
+       loop curve was numerical noise: it crossed unity 8 to 13 times and read
+       43.3 degrees at fast_hot moved to -30 C.
+     - blocking
+     - Voltage and current probes in each sense line, combined as double
+       injection, on two frequency grids (design note 10); the ``master`` bench
+       is broken the same way.
+     - ``bench/loop.py`` fails on a grid disagreement over 0.5 degree or a second
+       crossing (``tests/test_loop.py``); rows ``pm_cmfb``, ``pm_master`` and
+       ``pm_cmfb_fast_cold``.
+   * - T2
+     - The extreme crossings of the ranges use up the 8 to 12 MHz window but for
+       about 0.1 percent, and a 1.1 pF load took the cutoff under 8 MHz.
+     - blocking at the crossings
+     - Load tolerance narrowed to 5 percent in the port table; every ladder
+       capacitor scaled so that both extremes keep about 0.5 percent (design
+       note 13).
+     - Rows ``fc_cross_slow`` and ``fc_cross_fast`` (``ac`` at both ends of the
+       load) and ``fc_load`` at every corner.
+   * - T3
+     - The operating point at codes 1 to 4 failed Newton, and wake and start-up
+       were only run at code 31.
+     - blocking
+     - The vcm buffer's sink now takes the G2 source currents, which had left
+       the ladder a second DC state at low codes (design note 6).
+     - Rows ``wakeup_code1``, ``code_wake_code1``, ``startup_code1``,
+       ``startup_cm`` and ``startup_cm_code1`` at every corner.
+   * - T4
+     - The thd rows ran balanced, where HD2 is a numerical zero; mismatch seeds
+       gave -59 to -45 dB with HD2 as large as HD3, and the cause was a guess.
+     - risk
+     - HD2 and HD3 printed apart; the devices that set them found by runs
+       (design note 12); the master's step doubled and its amplifier mirror
+       enlarged. The output common mode under mismatch, found at up to 57 mV,
+       was brought within about 20 mV (design note 11).
+     - Rows ``thd_mismatch`` (stretch), ``fc_mismatch`` and
+       ``cm_offset_mismatch`` on 8 fixed seeds; ``make study``; ``make mismatch``
+       (30 seeds, table in the datasheet).
+   * - T5
+     - No block had been run at the crossings of the ranges that the locked
+       corners leave out.
+     - risk
+     - ``make crossings`` runs the shortest bench of each block at five crossings,
+       with the core extracted.
+     - The crossings table of the datasheet, which names its run.
+   * - T6
+     - No part of the filter was drawn, so extraction was an estimate.
+     - risk
+     - The core (one input stage, the master replica and their rppd array) is
+       drawn by ``layout/core.tcl`` and extracted in every filter run; the other
+       input stages carry its extracted wiring (design notes 7 to 9).
+     - ``signoff run signoff/core.toml`` (DRC, LVS, ``stage`` bench, fault F3);
+       every row of ``signoff/filter.toml``.

@@ -28,6 +28,25 @@ def load_rows(config_path, origin="project"):
     return rows
 
 
+def extracted_cells(config_path):
+    """Names of the cells that a configuration, or a file it includes, lists with a layout."""
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    root = os.path.dirname(os.path.dirname(os.path.abspath(config_path)))
+    names = []
+    included = config.get("include")
+    if included and not included.endswith(".limits.toml"):
+        names += extracted_cells(os.path.join(root, included))
+    names += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return names
+
+
+def source_text(netlists, extracted):
+    """signoff names a run 'schematic' while any block in it is; say which cells were extracted."""
+    suffix = f", {' and '.join(extracted)} extracted" if extracted else ""
+    return ", ".join(netlist + suffix if netlist == "schematic" else netlist for netlist in netlists)
+
+
 def load_values(values_path):
     """{row: [(where, value, netlist)]} from signoff's values.csv."""
     if not os.path.isfile(values_path):
@@ -71,7 +90,7 @@ def limit_text(row):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def table(rows, values, corners=CORNERS, measured_only=False):
+def table(rows, values, corners=CORNERS, measured_only=False, extracted=()):
     lines = []
     for row in rows:
         measured = values.get(row["name"], [])
@@ -82,16 +101,20 @@ def table(rows, values, corners=CORNERS, measured_only=False):
         cells = []
         for corner in corners:
             here = [(where, value) for where, value, _ in measured if where.split()[0] == corner]
-            cells.append(f"{worst(row, here)[1]:.4g}" if here else "")
+            if here:
+                cells.append(f"{worst(row, here)[1]:.4g}")
+            else:
+                # with every row run at every corner, a blank is a run that gave no value
+                cells.append("no value" if measured_only else "")
         if measured:
             where, value = worst(row, [(w, v) for w, v, _ in measured])
             worst_text = f"{value:.4g} ({where})"
-            source = sorted({netlist for _, _, netlist in measured})
+            source = source_text(sorted({netlist for _, _, netlist in measured}), extracted)
         else:
-            worst_text, source = "not run", []
+            worst_text, source = "not run", ""
         kind = "stretch" if row.get("stretch") else row.get("origin", "project")
         lines.append([row["name"], kind, limit_text(row), row.get("unit", ""), *cells,
-                      worst_text, ", ".join(source)])
+                      worst_text, source])
     return lines
 
 
@@ -144,7 +167,7 @@ def main():
     corners = options.corners.split(",") if options.corners else CORNERS
     try:
         lines = table(load_rows(options.config), load_values(options.values), corners,
-                      measured_only=bool(options.corners))
+                      measured_only=bool(options.corners), extracted=extracted_cells(options.config))
         if options.markdown:
             replace_between(options.markdown, render(lines, corners), "md", options.table)
         if options.rst:

@@ -46,3 +46,17 @@ def test_rows_not_run_are_dropped_only_when_asked():
     values = {"fc": [("tt", 9.71, "schematic")]}
     assert [line[0] for line in table(rows, values, ["tt"], measured_only=True)] == ["fc"]
     assert table(rows, values)[1][-2] == "not run"
+
+
+def test_source_names_the_extracted_core():
+    values = {"fc": [("tt", 9.7, "schematic")]}
+    lines = table([dict(FC, origin="project")], values, ["tt"], extracted=["core"])
+    assert lines[0][-1] == "schematic, core extracted"
+    lines = table([dict(FC, origin="project")], values, ["tt"])
+    assert lines[0][-1] == "schematic"
+
+
+def test_crossing_without_a_value_is_marked():
+    values = {"fc": [("a", 9.0, "schematic")]}
+    lines = table([dict(FC, origin="project")], values, ["a", "b"], measured_only=True)
+    assert lines[0][4:6] == ["9", "no value"]
