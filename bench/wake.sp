@@ -55,6 +55,9 @@ set high3 = "$&level3"
 set high2 = "$&level2"
 set high1 = "$&level1"
 set high0 = "$&level0"
+* start the second run from a fresh operating point, not from the end of the
+* first run, whose fully-on state is a poor first guess for code 0
+reset
 alter @vpd[pulse] = [ 0 0 1u 1n 1n 1 2 ]
 alter @vcode4[pulse] = [ 0 $high4 1u 1n 1n 1 2 ]
 alter @vcode3[pulse] = [ 0 $high3 1u 1n 1n 1 2 ]

@@ -262,4 +262,15 @@ output groups (note 4) are held only by junction leakage, which at fast MOS and
 is not changed, since those nodes carry no current and start from any level on
 wake-up; the simulator option is now 100 Gohm in both configurations, still about
 900 times the highest node resistance that sets a figure. The crossing's ``wake``
-runs now give a figure (crossings table).
+runs now give a figure (crossings table). The one figure that the option moves is
+the power-down current: the shunts draw their own current from every node at up to
+3.6 V, and on the same circuit ``ipd`` at fast_hot is 0.034 uA with 1 Tohm and
+0.11 uA with 100 Gohm (``supply`` runs), so about 0.08 uA of it is shunt current.
+The figure is therefore an overestimate, still a ninth of the 1 uA limit.
+
+The second ``make crossings`` run, at 100 Gohm, then failed the ``wake`` bench's second
+run (the step from code 0 to code 1) at slow MOS, 3.0 V, 90 C and passives high,
+although a plain operating point of the same state converges at 10 Gohm to 1 Tohm.
+The second run had started Newton from the end of the first, a fully powered
+state; the bench now resets the circuit before it alters the sources, so that
+each run solves its own power-down state afresh (1.07 us at that crossing).

@@ -37,33 +37,47 @@ project's own checks of the design reviews.
 
 | Row | Kind | Limit | Unit | tt | slow_cold | fast_hot | Worst | Source |
 |---|---|---|---|---|---|---|---|---|
-| thd | specification | at most -40 | dB | -77.87 | -73.13 | -82.72 | -73.13 (slow_cold) | schematic |
-| thd_typ | specification | at most -40 | dB | -77.87 |  |  | -77.87 (tt) | schematic |
-| stopband | specification | at least 45 | dB | 53.26 | 53.69 | 52.95 | 52.95 (fast_hot) | schematic |
-| fc | specification | 8 to 12 | MHz | 9.71 | 8.14 | 11.79 | 8.14 (slow_cold) | schematic |
-| fc_typ | specification | 8 to 12 | MHz | 9.71 |  |  | 9.71 (tt) | schematic |
-| fc_ratio | specification | 28 to 34 |  | 31.47 | 31.36 | 31.74 | 31.74 (fast_hot) | schematic |
-| wakeup | specification | at most 5 | us | 0.6671 | 0.8785 | 0.4872 | 0.8785 (slow_cold) | schematic |
-| idd | specification | at most 4 | mA | 2.564 |  |  | 2.564 (tt) | schematic |
-| ipd | specification | at most 1 | uA |  |  | 0.0285 | 0.0285 (fast_hot) | schematic |
-| startup | specification | at least 1 | uA | 24.33 | 19.02 | 32.96 | 19.02 (slow_cold) | schematic |
-| pm_cmfb | specification | at least 45 | deg | 63.32 | 62.93 | 53.76 | 53.76 (fast_hot) | schematic |
-| pm_master | specification | at least 45 | deg | 88.73 | 88.32 | 89.2 | 88.32 (slow_cold) | schematic |
+| thd | specification | at most -40 | dB | -77.61 | -72.16 | -83.75 | -72.16 (slow_cold) | schematic, core extracted |
+| thd_typ | specification | at most -40 | dB | -77.61 |  |  | -77.61 (tt) | schematic, core extracted |
+| stopband | specification | at least 45 | dB | 52.4 | 52.98 | 52.02 | 52.02 (fast_hot) | schematic, core extracted |
+| fc | specification | 8 to 12 | MHz | 9.737 | 8.168 | 11.82 | 11.82 (fast_hot) | schematic, core extracted |
+| fc_typ | specification | 8 to 12 | MHz | 9.737 |  |  | 9.737 (tt) | schematic, core extracted |
+| fc_ratio | specification | 28 to 34 |  | 31.24 | 31.11 | 31.51 | 31.51 (fast_hot) | schematic, core extracted |
+| wakeup | specification | at most 5 | us | 0.4931 | 0.645 | 0.3983 | 0.645 (slow_cold) | schematic, core extracted |
+| idd | specification | at most 4 | mA | 2.929 |  |  | 2.929 (tt) | schematic, core extracted |
+| ipd | specification | at most 1 | uA |  |  | 0.1105 | 0.1105 (fast_hot) | schematic, core extracted |
+| startup | specification | at least 1 | uA | 24.64 | 19.27 | 33.36 | 19.27 (slow_cold) | schematic, core extracted |
+| pm_cmfb | specification | at least 45 | deg | 61.92 | 66.44 | 56.74 | 56.74 (fast_hot) | schematic, core extracted |
+| pm_master | specification | at least 45 | deg | 76.89 | 75.89 | 77.91 | 75.89 (slow_cold) | schematic, core extracted |
 | model_thd_typ | stretch | at most -40 | dB |  |  |  | not run |  |
 | dr_model | stretch | at least 60 | dB |  |  |  | not run |  |
-| thd_mismatch | stretch | at most -38 | dB |  |  |  | -45.24 (tt sample 4) | schematic |
-| gain_typ | project | -0.5 to 0.5 | dB | -0.06163 |  |  | -0.06163 (tt) | schematic |
-| swing_node1 | project | at most 1.4 |  | 1.381 |  |  | 1.381 (tt) | schematic |
-| swing_nodel | project | at most 1.4 |  | 1.229 |  |  | 1.229 (tt) | schematic |
-| fc_load | project | 8 to 12 | MHz |  |  |  | 11.85 (fast_hot cload=0.9p) | schematic |
-| code_steps | project | at most 10 | % | 1.497 | 1.146 | 2.342 | 2.342 (fast_hot) | schematic |
+| thd_mismatch | stretch | at most -38 | dB | -45.78 |  |  | -45.78 (tt sample 2) | schematic, core extracted |
+| gain_typ | project | -0.5 to 0.5 | dB | -0.06595 |  |  | -0.06595 (tt) | schematic, core extracted |
+| swing_node1 | project | at most 1.4 |  | 1.356 |  |  | 1.356 (tt) | schematic, core extracted |
+| swing_nodel | project | at most 1.4 |  | 1.206 |  |  | 1.206 (tt) | schematic, core extracted |
+| fc_load | project | 8 to 12 | MHz | 9.76 | 8.15 | 11.85 | 11.85 (fast_hot cload=0.95p) | schematic, core extracted |
+| fc_cross_slow | project | 8 to 12 | MHz |  | 8.043 |  | 8.043 (slow_cold cload=1.05p temp=90) | schematic, core extracted |
+| fc_cross_fast | project | 8 to 12 | MHz |  |  | 11.95 | 11.95 (fast_hot cload=0.95p temp=-30) | schematic, core extracted |
+| fc_mismatch | project | 8 to 12 | MHz | 9.348 |  |  | 9.348 (tt sample 1) | schematic, core extracted |
+| cm_offset_mismatch | project | -50 to 50 | mV | 17.73 |  |  | 17.73 (tt sample 3) | schematic, core extracted |
+| code_steps | project | at most 10 | % | 0.765 | 0.3773 | 1.613 | 1.613 (fast_hot) | schematic, core extracted |
 | thd_floor | project | at most -60 | dB | -167.8 |  |  | -167.8 (tt) | configured |
-| code_wake | project | at most 5 | us | 0.8042 | 1.051 | 0.5278 | 1.051 (slow_cold) | schematic |
-| unit_gm_rout | project | at least 200 |  |  | 273 |  | 273 (slow_cold) | schematic |
-| unit_phase_typ | project | -1 to 1 | deg | 0.9398 |  |  | 0.9398 (tt) | schematic |
-| unit_phase | project | -1.3 to 1.3 | deg | 0.9398 | 0.8547 | 1.124 | 1.124 (fast_hot) | schematic |
+| code_wake | project | at most 5 | us | 0.4986 | 0.6442 | 0.4054 | 0.6442 (slow_cold) | schematic, core extracted |
+| pm_cmfb_fast_cold | project | at least 45 | deg |  |  | 61.34 | 61.34 (fast_hot temp=-30) | schematic, core extracted |
+| wakeup_code1 | project | at most 5 | us | 0.966 | 0.8938 | 0.9807 | 0.9807 (fast_hot code=1) | schematic, core extracted |
+| code_wake_code1 | project | at most 5 | us | 0.9668 | 0.8946 | 0.9813 | 0.9813 (fast_hot code=1) | schematic, core extracted |
+| startup_code1 | project | at least 1 | uA | 24.64 | 19.27 | 33.35 | 19.27 (slow_cold code=1) | schematic, core extracted |
+| startup_cm | project | at most 20 | mV | 0.7421 | 0.6452 | 0.6323 | 0.7421 (tt) | schematic, core extracted |
+| startup_cm_code1 | project | at most 20 | mV | 0.9821 | 1.004 | 1.109 | 1.109 (fast_hot code=1) | schematic, core extracted |
+| unit_gm_rout | project | at least 200 |  |  | 269.3 |  | 269.3 (slow_cold) | schematic, core extracted |
+| unit_phase_typ | project | -1 to 1 | deg | 0.6256 |  |  | 0.6256 (tt) | schematic, core extracted |
+| unit_phase | project | -1.3 to 1.3 | deg | 0.6256 | 0.4783 | 0.8612 | 0.8612 (fast_hot) | schematic, core extracted |
 
 <!-- results end -->
+
+The table is from the clean-clone CI run of this design. `ipd` includes about 0.08 uA drawn by
+the simulator's 100 Gohm shunt on every node (design note 14). The crossings of the ranges and
+a 30-seed mismatch run are tables in the datasheet.
 
 The drawn core measures 9522 um2 with 533 fF of extracted wiring; `signoff run
 signoff/core.toml` passes DRC and LVS and gives a stage THD of -71.33, -67.61 and -75.22 dB at
