@@ -214,3 +214,16 @@ the crossings of the ranges. Each case below is now a row of
        input stages carry its extracted wiring (design notes 7 to 9).
      - ``signoff run signoff/core.toml`` (DRC, LVS, ``stage`` bench, fault F3);
        every row of ``signoff/filter.toml``.
+
+Results of the crossings and mismatch runs
+------------------------------------------
+
+``make crossings`` (five crossings, core extracted, table in the datasheet) meets
+every row at every crossing but ``idd`` at fast MOS, 90 C, 3.0 V and passives low,
+4.001 mA, where the specification gives its limit at tt only; it is listed in
+``signoff/pending``. Its first two runs found the power-down operating point of the
+``wake`` bench failing at two crossings (design note 14). ``make mismatch`` (30 seeds
+of the ``thd`` bench at tt, core extracted) gives -45.78 dB at worst and -54.84 dB at
+the median, no seed failed and none above -38 dB; HD2 is the larger on 26 seeds. The
+8-seed rows in every sign-off give 9.35 to 9.83 MHz of cutoff and -7.8 to +17.7 mV of
+output common mode against vcm.
