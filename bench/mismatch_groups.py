@@ -146,11 +146,11 @@ def main():
         plan.update(groups)
         shutil.rmtree(options.out, ignore_errors=True)
         for group, patterns in plan.items():
+            marked = {name: mark(lines, patterns, used) for name, lines in decks.items()}
             for seed in range(1, options.seeds + 1):
                 folder = os.path.join(options.out, f"{group}_{seed}")
                 os.makedirs(folder)
-                for name, lines in decks.items():
-                    lines = mark(lines, patterns, used)
+                for name, lines in marked.items():
                     if name == "run.sp":
                         lines = [re.sub(r"^\.option seed=\d+", f".option seed={seed}", line, flags=re.I)
                                  for line in lines]
