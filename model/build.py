@@ -22,7 +22,8 @@ ORDER = 9
 
 
 class Model:
-    def __init__(self, stage, arrays, ladder, figures):
+    def __init__(self, stage, arrays, ladder, figures, sweeps):
+        self.sweeps = sweeps
         self.stage = stage
         self.arrays = arrays
         self.ladder = ladder
@@ -33,31 +34,41 @@ def complex_columns(table, *pairs):
     return [table[:, re] + 1j * table[:, im] for re, im in pairs]
 
 
-def build(workspace, netlist=FILTER, fit_limit=FIT_LIMIT, load=0.5e-12):
-    """Run the block decks at the workspace's corner and assemble the model.
-    `load` is the next stage's differential capacitance (1 pF each side)."""
-    stage_run = workspace.run("stage", span=SPAN, step=STEP, residue=RESIDUE)
-    quiescent, ntail = stage_run.figures("quiescent", "ntail")
+class StageSweeps:
+    """The stage deck's tables, which do not depend on the code."""
 
-    # the decks read the current that the holding sources take, which is
-    # minus the current that the stage sinks
-    natural = stage_run.table("natural.txt", 4)[:, 1:]
-    natural[:, 1] *= -1
-    main = stage_run.table("main.txt", 3)[:, 1:]
-    main[:, 1] *= -1
-    grid = stage_run.table("grid.txt", 4)[:, 1:]
-    grid[:, 2] *= -1
+    def __init__(self, workspace):
+        run = workspace.run("stage", span=SPAN, step=STEP, residue=RESIDUE)
+        self.quiescent, self.ntail = run.figures("quiescent", "ntail")
+
+        # the deck reads the current that the holding sources take, which
+        # is minus the current that the stage sinks
+        self.natural = run.table("natural.txt", 4)[:, 1:]
+        self.natural[:, 1] *= -1
+        self.main = run.table("main.txt", 3)[:, 1:]
+        self.main[:, 1] *= -1
+        self.grid = run.table("grid.txt", 4)[:, 1:]
+        self.grid[:, 2] *= -1
+
+
+def build(workspace, netlist=FILTER, sweeps=None, fit_limit=FIT_LIMIT, load=0.5e-12):
+    """Run the block decks at the workspace's corner and code and assemble
+    the model. `sweeps` may be the stage tables of an earlier build at the
+    same corner. `load` is the next stage's differential capacitance (1 pF
+    on each side)."""
+    sweeps = sweeps or StageSweeps(workspace)
 
     unit_run = workspace.run("unit")
     frequency = unit_run.table("input.txt", 7)[:, 0]
     gm, rref, inputs = complex_columns(unit_run.table("input.txt", 7), (1, 2), (3, 4), (5, 6))
     small, large = complex_columns(unit_run.table("scaled.txt", 5), (1, 2), (3, 4))
     admittances = complex_columns(unit_run.table("output.txt", 7), (1, 2), (3, 4), (5, 6))
-    stage = FeedforwardStage.from_sweeps(natural, main, grid, (frequency, rref / rref[0]), fit_limit, ORDER)
+    stage = FeedforwardStage.from_sweeps(sweeps.natural, sweeps.main, sweeps.grid,
+                                         (frequency, rref / rref[0]), fit_limit, ORDER)
     at = np.argmin(np.abs(frequency - 1e6))
     input_capacitance = inputs[at].imag / (2 * np.pi * frequency[at])
 
-    array_run = workspace.run("array", quiescent=quiescent, currentspan=120e-6, outspan=0.8)
+    array_run = workspace.run("array", quiescent=sweeps.quiescent, currentspan=120e-6, outspan=0.8)
     transfer = array_run.table("transfer.txt", 4)
     output = array_run.table("output.txt", 4)
     arrays = {}
@@ -81,7 +92,7 @@ def build(workspace, netlist=FILTER, fit_limit=FIT_LIMIT, load=0.5e-12):
     ladder.add_load("out", load)
 
     figures = {
-        "ntail_v": ntail,
+        "ntail_v": sweeps.ntail,
         "gm_us": stage.linear(1e3).real * 1e6,
         "gm_r": stage.gm_r,
         "cubic_cancellation": stage.cubic_cancellation,
@@ -89,4 +100,4 @@ def build(workspace, netlist=FILTER, fit_limit=FIT_LIMIT, load=0.5e-12):
         "input_capacitance_ff": input_capacitance * 1e15,
         "fc_mhz": ladder.cutoff() / 1e6,
     }
-    return Model(stage, arrays, ladder, figures)
+    return Model(stage, arrays, ladder, figures, sweeps)

@@ -17,7 +17,7 @@ def harmonic_ratios(samples, harmonics=9):
     if not np.all(np.isfinite(samples)):
         raise SpectrumError("a sample is not finite")
     spectrum = np.abs(np.fft.rfft(samples))
-    if spectrum[1] <= 0:
+    if spectrum[1] <= 1e-6 * np.max(spectrum[1:]):
         raise SpectrumError("no fundamental")
     return {order: spectrum[order] ** 2 / spectrum[1] ** 2 for order in range(2, harmonics + 1)}
 
@@ -33,6 +33,8 @@ def thd_db(samples, harmonics=9):
 def fundamental(samples):
     """Peak amplitude of the fundamental."""
     samples = np.asarray(samples, dtype=float)
+    if not np.all(np.isfinite(samples)):
+        raise SpectrumError("a sample is not finite")
     return 2 * np.abs(np.fft.rfft(samples))[1] / len(samples)
 
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from model.spice import SimulationError, read_table
 
-METHOD = "small-signal .noise estimate of one unit at code 31"
+METHOD = "small-signal .noise estimate of one unit"
 SIGNAL_RMS = 0.4 / (2 * np.sqrt(2))  # 400 mVpp differential
 GROUPS = ("G1", "G2", "error", "Rref", "rest")
 

@@ -29,13 +29,14 @@ class Workspace:
     """The run folder of one corner: the sign-off header and cells, and one
     subfolder for each deck that the model runs there."""
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, code=31):
         for path in (header, netlist):
             if not os.path.isfile(path):
                 raise SimulationError(f"{path}: no such file")
         self.folder = os.path.abspath(folder)
         self.header = os.path.abspath(header)
         self.netlist = os.path.abspath(netlist)
+        self.code = code
         os.makedirs(self.folder, exist_ok=True)
 
     @classmethod
@@ -79,7 +80,7 @@ class Workspace:
             handle.write(self.spiceinit())
         with open(os.path.join(folder, "params.spice"), "w") as handle:
             # .csparam makes each one a vector in .control as well
-            for key, value in parameters.items():
+            for key, value in dict(parameters, code=self.code).items():
                 handle.write(f".param {key}={value:.12g}\n.csparam {key}={value:.12g}\n")
 
         try:

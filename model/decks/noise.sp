@@ -1,4 +1,4 @@
-model noise: input-referred noise of one OTA unit at code 31, by device group
+model noise: input-referred noise of one OTA unit, by device group
 * ==========================================================
 * noise.sp  .noise of one unit with its master
 * ==========================================================
@@ -7,16 +7,16 @@ model noise: input-referred noise of one OTA unit at code 31, by device group
 .include params.spice
 
 * ---------------------------------------------------------
-* Supply and code 31, running
+* Supply and code pins, running
 * ---------------------------------------------------------
 * No series resistors in the supply or the source legs, because their
 * thermal noise would be added to the unit's.
 vsupply vdd   0 {vdd}
-vcode4  code4 0 {vdd}
-vcode3  code3 0 {vdd}
-vcode2  code2 0 {vdd}
-vcode1  code1 0 {vdd}
-vcode0  code0 0 {vdd}
+vcode4  code4 0 {vdd * floor(code / 16)}
+vcode3  code3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vcode2  code2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vcode1  code1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vcode0  code0 0 {vdd * (code - 2 * floor(code / 2))}
 vpd     pd    0 0
 
 * ---------------------------------------------------------
