@@ -10,7 +10,7 @@ CORNERS := tt slow_cold fast_hot
 CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,ss_hot_passives_high,ff_cold_passives_low,ff_hot_passives_high
 CROSSING_BENCHES := ac tune unit cmfb master wake startup supply thd
 
-.PHONY: sim test pytest signoff pending unit crossings mismatch study results layout picture clean
+.PHONY: sim test pytest signoff pending unit crossings mismatch study rref records mechanisms results layout picture clean
 
 # every bench once at the typical corner
 sim: layout
@@ -74,6 +74,24 @@ study: layout
 	$(STUDY) build/study/thd_run/spec/thd/tt_sample_1 bench/groups/master.txt --seeds 6 \
 		--figure thd_db,hd2_db,hd3_db --post "python3 $(CURDIR)/bench/thd.py thd.txt --start 2e-6" \
 		-j 6 --out build/study/master > build/study/master.txt && cat build/study/master.txt
+
+# the model against the thd bench with Rref of every undrawn stage scaled
+# by 0.98 and 1.02, both on the schematic, in copies of the project and
+# outside CI; bench/rref.py prints the table for the design review
+RREF_SCALES := 0.98 1.00 1.02
+rref: layout
+	@for scale in $(RREF_SCALES); do \
+		copy=build/rref/$$scale; rm -rf $$copy; mkdir -p $$copy/build; \
+		git ls-files -z | xargs -0 cp --parents -t $$copy; \
+		cp -r build/layout $$copy/build/; \
+		sed -i "/^xrr[ab] /s/l=48.4u/l=$$($(PYTHON) -c "print(round(48.4 * $$scale, 3))")u/" $$copy/ip/ffgm_in.spice; \
+		grep -q "l=$$($(PYTHON) -c "print(round(48.4 * $$scale, 3))")u" $$copy/ip/ffgm_in.spice || exit 1; \
+	done
+	@status=0; for scale in $(RREF_SCALES); do \
+		(cd build/rref/$$scale && signoff sim signoff/filter.toml thd model --corner tt --schematic \
+			--out build/run -j 2 > run.log 2>&1) & \
+	done; wait; \
+	$(PYTHON) bench/rref.py $(addprefix build/rref/,$(RREF_SCALES)) || status=1; exit $$status
 
 # drawn core: Magic writes the GDS, then EXTBlock goes over the rppd array
 layout: build/layout/core.gds

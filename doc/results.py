@@ -110,6 +110,8 @@ def table(rows, values, corners=CORNERS, measured_only=False, extracted=()):
             where, value = worst(row, [(w, v) for w, v, _ in measured])
             worst_text = f"{value:.4g} ({where})"
             source = source_text(sorted({netlist for _, _, netlist in measured}), extracted)
+            if row.get("figure", "").startswith("model."):
+                source = f"model, from block decks ({source})"
         else:
             worst_text, source = "not run", ""
         kind = "stretch" if row.get("stretch") else row.get("origin", "project")

@@ -13,10 +13,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FILTER = os.path.join(ROOT, "ip", "filter.spice")
 
 # sweep ranges: the differential input to +-1 V covers the records up to
-# 1.2 Vpp, the residue to +-0.15 V covers the error pairs' input there
+# 1.2 Vpp, the residue to +-0.4 V covers the error pairs' input up to
+# about 0.75 V of input
 SPAN = 2.0
 STEP = 0.01
-RESIDUE = 0.15
+RESIDUE = 0.4
 FIT_LIMIT = 0.5
 ORDER = 9
 
@@ -41,14 +42,14 @@ class StageSweeps:
         run = workspace.run("stage", span=SPAN, step=STEP, residue=RESIDUE)
         self.quiescent, self.ntail = run.figures("quiescent", "ntail")
 
-        # the deck reads the current that the holding sources take, which
-        # is minus the current that the stage sinks
+        # the deck reads the current that flows from the stage's drains into
+        # the array, which is minus the current that the stage sinks
         self.natural = run.table("natural.txt", 4)[:, 1:]
         self.natural[:, 1] *= -1
         self.main = run.table("main.txt", 3)[:, 1:]
         self.main[:, 1] *= -1
-        self.grid = run.table("grid.txt", 4)[:, 1:]
-        self.grid[:, 2] *= -1
+        self.error = run.table("error.txt", 3)[:, 1:]
+        self.error[:, 1] *= -1
 
 
 def build(workspace, netlist=FILTER, sweeps=None, fit_limit=FIT_LIMIT, load=0.5e-12):
@@ -63,8 +64,8 @@ def build(workspace, netlist=FILTER, sweeps=None, fit_limit=FIT_LIMIT, load=0.5e
     gm, rref, inputs = complex_columns(unit_run.table("input.txt", 7), (1, 2), (3, 4), (5, 6))
     small, large = complex_columns(unit_run.table("scaled.txt", 5), (1, 2), (3, 4))
     admittances = complex_columns(unit_run.table("output.txt", 7), (1, 2), (3, 4), (5, 6))
-    stage = FeedforwardStage.from_sweeps(sweeps.natural, sweeps.main, sweeps.grid,
-                                         (frequency, rref / rref[0]), fit_limit, ORDER)
+    stage = FeedforwardStage.from_sweeps(sweeps.natural, sweeps.main, sweeps.error,
+                                         (frequency, rref), fit_limit, ORDER)
     at = np.argmin(np.abs(frequency - 1e6))
     input_capacitance = inputs[at].imag / (2 * np.pi * frequency[at])
 

@@ -6,70 +6,55 @@ import numpy as np
 from model.pair import FitError, PowerSeries, odd_part
 
 
-class CrossTerms:
-    """The error pairs' dependence on their common mode, which follows the
-    input: i(v, x) - G1(v) - G3(x) on the forced grid, as sum c_mn v^m x^n
-    with m, n >= 1."""
-
-    def __init__(self, v, x, current, order=7):
-        self.powers = [(m, n) for m in range(1, order) for n in range(1, order) if m + n <= order]
-        basis = np.column_stack([v**m * x**n for m, n in self.powers])
-        self.coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
-        self.residual = float(np.max(np.abs(basis @ self.coefficients - current)))
-
-    def __call__(self, v, x):
-        total = np.zeros(np.broadcast(v, x).shape)
-        for (m, n), value in zip(self.powers, self.coefficients):
-            total = total + value * v**m * x**n
-        return total
-
-
 class FeedforwardStage:
-    """i = G1(v) + G3(v - vR) + cross(v, v - vR), vR = R G2(v) behind the
-    pole of the Rref nodes, with every term of each series kept.
+    """i = G1(v) + G3(v - vR) + D(v), vR = R G2(v) behind the pole of the
+    Rref nodes, with every term of each series kept.
 
     v is the differential input, vR the differential Rref voltage, and i
-    the differential current that the stage sinks from the array."""
+    the differential current that the stage sinks from the array. G1 and G3
+    come from sweeps with the error pairs' input forced, where the Rref
+    nodes sit at vcm. D(v) is what the stage with free Rref nodes adds to
+    that: the Rref common mode moves with G2's tail as v^2, and the two
+    error pairs, at common modes of +v/2 and -v/2, have unequal gm, so the
+    product is a cubic current that neither pair's sweep shows."""
 
-    def __init__(self, main, reference, error, cross, tau):
+    def __init__(self, main, reference, error, common, tau):
         self.main = main
         self.reference = reference
         self.error = error
-        self.cross = cross
+        self.common = common
         self.tau = tau
 
     @classmethod
-    def from_sweeps(cls, natural, main, grid, response, limit, order=9):
+    def from_sweeps(cls, natural, main, error, response, limit, order=9):
         """natural: vid, i, vR with Rref free; main: vid, i with the error
-        pairs' input forced to zero; grid: vid, x, i with x forced;
+        pairs' input forced to zero; error: x, i at vid = 0 with x forced;
         response: frequency, complex vR / vid of the undrawn stage."""
         v, vr = odd_part(natural[:, 0], natural[:, 2])
         reference = PowerSeries(v, vr, order, limit)
         v, current = odd_part(main[:, 0], main[:, 1])
         g1 = PowerSeries(v, current, order, limit)
+        x, current = odd_part(error[:, 0], error[:, 1])
+        g3 = PowerSeries(x, current, min(order, len(x) // 2 - 1))
 
-        # error pairs alone at vid = 0, then what the input's common mode adds
-        v, x, current = grid[:, 0], grid[:, 1], grid[:, 2]
-        centre = np.abs(v) < 1e-9
-        if np.count_nonzero(centre) < 5:
-            raise FitError("the forced grid has no sweep of x at vid = 0")
-        xs, error_current = odd_part(x[centre], current[centre])
-        g3 = PowerSeries(xs, error_current, min(order, len(xs) // 2 - 1))
-        inside = np.abs(v) <= limit * (1 + 1e-9)
-        rest = current - g1(v) - g3(x)
-        cross = CrossTerms(v[inside], x[inside], rest[inside])
+        # the free stage against the forced pairs along the static residue
+        v, current = odd_part(natural[:, 0], natural[:, 1])
+        residue = v - reference(v)
+        if np.max(np.abs(residue[np.abs(v) <= limit])) > g3.limit:
+            raise FitError("the static residue leaves the range of the error pairs' sweep")
+        common = PowerSeries(v, current - g1(v) - g3(residue), order, limit)
 
-        # Rref pole from the phase of vR at 1 MHz, well below it
+        # Rref pole from the phase of vR against vid at 1 MHz, well below it
         frequency, transfer = response
         at = np.argmin(np.abs(frequency - 1e6))
         tau = -np.tan(np.angle(transfer[at])) / (2 * np.pi * frequency[at])
         if not tau > 0:
             raise FitError(f"Rref node time constant {tau:.3g} s is not positive")
-        return cls(g1, reference, g3, cross, tau)
+        return cls(g1, reference, g3, common, tau)
 
     def current(self, v, vr):
         x = v - vr
-        return self.main(v) + self.error(x) + self.cross(v, x)
+        return self.main(v) + self.error(x) + self.common(v)
 
     def static(self, v):
         return self.current(v, self.reference(v))

@@ -9,9 +9,10 @@ model stage: DC sweeps of the pairs of one input stage at the master's bias
 * Stage under test
 * ----------------------------------------------------------
 * The schematic stage, whose Rref nodes are ports. ia and ib feed an output
-* array as in the filter and are held at their operating point through
-* rhold while the pairs are swept, so the array's diodes carry a fixed
-* current and the holding sources take the stage's change of current.
+* array as in the filter, so the G1 and G3 drains move with the array's
+* diodes as they do there. Holding them still leaves a cubic term near
+* -74 dB at 280 mV that the drain swing takes out again. vsensea and
+* vsenseb read the current that the array gives the stage.
 vinp  inp  vcm dc 0
 binn  inn  0   v = 2 * v(vcm) - v(inp)
 xdut  vdd 0 inp inn ia ib ntail vcm s1 s2 s3 s4 ra rb pg nr ffgm_stage
@@ -23,12 +24,6 @@ eoutp outp 0 vcm 0 1
 eoutn outn 0 vcm 0 1
 cw_ia ia 0 20f
 cw_ib ib 0 20f
-
-* drain holds, open for the operating point
-vholda holda 0 dc 0
-vholdb holdb 0 dc 0
-rholda ia holda 1e15
-rholdb ib holdb 1e15
 
 * Rref forcing, open for the natural sweep: rb = inp - x/2 and ra = inn + x/2
 * give the error pairs exactly +x/2 and -x/2 whatever the input
@@ -53,10 +48,6 @@ echo "vcm = $&vcm_v"
 echo "ia = $&ia_v"
 echo "ib = $&ib_v"
 echo "ra = $&ra_v"
-alter vholda dc = ia_v
-alter vholdb dc = ib_v
-alter rholda r = 1e-3
-alter rholdb r = 1e-3
 
 * sweep limits as variables, which outlive the plot they were made in
 set wr_singlescale
@@ -70,32 +61,26 @@ let value = -residue
 set least = "$&value"
 set most = "$&residue"
 set interval = "$&step"
-let value = residue / 3
-set coarse = "$&value"
 
-* natural sweep: G1 and G3 into the held drains, G2 into Rref
+* natural sweep: G1 and G3 into the array, G2 into Rref
 dc vinp $lower $upper $half
 let vid = 2 * v(inp) - 2 * v(vcm)
-let current = vholda#branch - vholdb#branch
+let current = vsensea#branch - vsenseb#branch
 let vr = v(rb) - v(ra)
 wrdata natural.txt vid current vr
 
-* forced residue: G1 alone at x = 0, then the error pairs alone at vid = 0
+* forced residue: G1 alone at x = 0, then the error pairs alone at vid = 0,
+* with the Rref nodes held at vcm
 alter rforcea r = 1e-3
 alter rforceb r = 1e-3
 dc vinp $lower $upper $half
 let vid = 2 * v(inp) - 2 * v(vcm)
-let current = vholda#branch - vholdb#branch
+let current = vsensea#branch - vsenseb#branch
 wrdata main.txt vid current
 dc vresidue $least $most $interval
-let current = vholda#branch - vholdb#branch
+let current = vsensea#branch - vsenseb#branch
 wrdata error.txt v(x) current
 
-* both together on a grid, for the error pairs' common mode and the cross terms
-dc vinp $lower $upper $half vresidue $least $most $coarse
-let vid = 2 * v(inp) - 2 * v(vcm)
-let current = vholda#branch - vholdb#branch
-wrdata grid.txt vid v(x) current
 echo "done = 1"
 .endc
 .end
