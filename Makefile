@@ -75,6 +75,24 @@ study: layout
 		--figure thd_db,hd2_db,hd3_db --post "python3 $(CURDIR)/bench/thd.py thd.txt --start 2e-6" \
 		-j 6 --out build/study/master > build/study/master.txt && cat build/study/master.txt
 
+# what sets the THD residue at tt, on transistors (design note 15), outside CI
+MECHANISMS := signoff sim bench/mechanisms.toml --corner tt --samples 0 -j 3
+mechanisms: layout
+	$(MECHANISMS) thd_amplitude --at amplitude=0.025,0.05,0.2,0.3 --out build/mechanisms/thd_amplitude
+	$(MECHANISMS) thd --schematic --out build/mechanisms/thd_schematic
+	$(MECHANISMS) thd_100k thd_300k thd_2meg thd_3meg floor_100k ac_swing --out build/mechanisms/frequency
+	$(MECHANISMS) unit_core unit_core_20k unit_held unit_stage --at amplitude=0.1,0.14 --out build/mechanisms/unit
+	$(MECHANISMS) unit_core --schematic --out build/mechanisms/unit_core_schematic
+	$(MECHANISMS) unit_rref --out build/mechanisms/unit_rref
+	$(MECHANISMS) unit_stage --at cextra=-27.7f,-10f,0,27.7f,55.5f,111f --out build/mechanisms/unit_stage_cextra
+	$(MECHANISMS) unit_stage --at ccextra=-14.9f,14.9f --out build/mechanisms/unit_stage_cc
+	$(MECHANISMS) unit_stage --at gtrim=0.811u,-0.795u --out build/mechanisms/unit_stage_trim
+	$(MECHANISMS) unit_stage_20k --at gtrim=2.483u,1.638u,0.811u,0,-0.795u,-1.574u,-2.338u \
+		--out build/mechanisms/unit_stage_20k_trim
+	$(MECHANISMS) thd_study --at cextra=0,-27.7f,55.5f --out build/mechanisms/thd_study_cextra
+	$(MECHANISMS) thd_all --at cextra=0,-27.7f,-41.6f,55.5f --out build/mechanisms/thd_all_cextra
+	$(MECHANISMS) thd_all --at gtrim=0.811u,-0.795u --out build/mechanisms/thd_all_trim
+
 # the model against the thd bench with Rref of every undrawn stage scaled
 # by 0.98 and 1.02, both on the schematic, in copies of the project and
 # outside CI; bench/rref.py prints the table for the design review

@@ -274,3 +274,102 @@ although a plain operating point of the same state converges at 10 Gohm to 1 Toh
 The second run had started Newton from the end of the first, a fully powered
 state; the bench now resets the circuit before it alters the sources, so that
 each run solves its own power-down state afresh (1.07 us at that crossing).
+
+15. What sets the THD residue
+=============================
+
+The ``thd`` figure at tt, -77.6 dB with the core extracted, is almost all third
+harmonic. The benches of ``bench/mechanisms.toml`` (``make mechanisms``) took it
+apart at tt without mismatch. Through the filter HD3 rises by 12 dB per doubling of
+the tone from 100 to 800 mVpp (-101.6, -89.6, -77.6 and -66.3 dB), so the residue
+is a cubic term. At 400 mVpp it rises as the square of frequency from 300 kHz to
+3 MHz (-100.0, -77.6, -65.2 and -58.4 dB) and stays at -92.9 dB at 100 kHz, where
+only the static part is left.
+
+One unit with its outputs held, driven with 280 mV peak differential at 1 MHz,
+gives HD3 = -65.6 dB with the extracted core and -68.8 dB with its schematic,
+against -98.4 dB at 20 kHz. With ia and ib held in place of the output array the
+stage alone gives -65.6 dB, and removing or doubling Cc moves HD3 by 0.1 dB.
+
+The residue is set by the pole at the Rref nodes. Each node carries 55.5 fF
+against 12.46 kohm (230 MHz), and vR lags the input by 0.24 degree at 1 MHz. Its
+third harmonic lags three times as far, so a share 3 omega R C of the pair's cubic
+term is not cancelled. On a filter built of seven undrawn stages the residue is
+linear in that capacitance. Half of it gives -83.0 dB and a quarter -87.8 dB
+against -77.6 dB, and the line extrapolates to about -99 dB without it. The unit's
+residue rises as f, and the ladder adds the second factor of f that the filter
+shows, since the share of each unit's third harmonic that reaches the output grows
+with frequency below the cutoff.
+
+The cancellation error does not set the figure at tt. The small-signal gm R is
+1.0126, but with the master's chord gm the static HD3 is least at an Rref scale of
+1.0001. A 1 percent error in Rref gives -70 dB at 20 kHz in the unit and -75.9 dB
+through the filter, which is the sensitivity behind note 12. The output array moves
+the unit's HD3 by 0.2 dB at tt.
+
+At 1 MHz node1 and node3 swing 0.97 and 0.99 times the input and nodeL 0.67 times.
+in_a, in_b, t1, g1l, g3l and t3 therefore see about the input, and gl1 and gl3 two
+thirds of it.
+
+The model (note 16) carries the two mechanisms that move the tt figure by more than
+1 dB, the cubic term with every order kept and the Rref pole as a state of each
+unit. With the pole removed the model gives -110.9 dB at tt, and with every output
+array made linear -78.5 dB against -78.6 dB.
+
+16. Model: the stage's residue and the Rref pole
+================================================
+
+The first cut of the model gave -77.4 dB at tt, within 0.3 dB of the ``thd`` bench,
+but for the wrong reason. Its stage deck held ia and ib at their operating point so
+that the holding sources would read the stage's current, and a two-dimensional
+power series fitted on a grid of forced residues stood for the error pairs' common
+mode. With that series the stage's static cubic came out 2.2 times the free
+stage's, and at slow_cold the model read -65.5 dB against -72.2 dB on transistors.
+
+Three faults were found and mended, one at a time, against DC sweeps and runs of the
+same circuit.
+
+* The grid series was dropped. The stage is now G1(v) + G3(v - vR) + D(v), where G1
+  and G3 come from sweeps with the error pairs' input forced and the Rref nodes at
+  vcm, and D(v) is what the stage with free Rref nodes adds along its own residue.
+  D is the Rref common mode, which moves with G2's tail as v squared, times the
+  unequal gm of the two error pairs at common modes of +v/2 and -v/2. It is 5 to 8
+  percent of the static cubic and moves the filter figure by under 0.1 dB.
+* With its drains held, the stage's current has a cubic term of -74 dB at 280 mV.
+  A DC sweep of the same unit with ia and ib free on the array's diodes gives
+  -104 dB at its outputs, so the G1 and G3 drain swing removes that term again.
+  The stage deck now sweeps into the array and reads the stage's current in two
+  0 V sources between the drains and the array.
+* The Rref time constant was taken from the phase of vR against its value at
+  100 kHz, which removed a tenth of the phase (264.6 MHz instead of 238 MHz). It
+  is now taken from the phase against the input at 1 MHz.
+
+The model then gives -78.6 dB at tt against -77.6 dB on transistors with the core
+extracted (-77.8 dB with every stage from its schematic, as the model's decks have
+it). It follows the transistors at fast_hot (-84.9 dB against -83.8 dB). At
+slow_cold it gives -67.9 dB against -72.2 dB. There the model puts the output arrays
+of k = 0.66 and 1.52 ahead of the pole (-73.6 dB with every array linear). Their
+cubic term is real: a DC sweep of a unit of each k with the stage driving the array
+gives -76.2 and -81.3 dB at 280 mV and slow_cold, within 0.3 dB of the array deck's
+transfer applied to the stage's current. The mechanism that makes the filter at
+slow_cold 4.3 dB better than the model is not found. The array's transfer is taken
+with its outputs held at vcm, and its dependence on the output swing is a
+candidate that was not run.
+
+17. Noise of one unit and the dynamic range
+===========================================
+
+The plan took the unit's input-referred noise as three pair noises plus 4kTR,
+which gives 40.9 nV/rtHz at tt. ``.noise`` of one unit at code 31 (the model's
+``noise`` deck) gives 84.0 nV/rtHz at 1 MHz. G3 is two full pairs that each see
+half the input, so the stage follows four pair noises plus 4kTR (45.7 nV/rtHz
+against 45.9 nV/rtHz of the stage's groups), and the stage is only 30 percent of
+the unit's noise power. The output array gives the rest: the mirror diodes 25
+percent, the NMOS sinks 30 percent and the output PMOS 12 percent. The model uses
+the ``.noise`` total by group, with the array's share scaled by 1/k for the units
+of k = 0.66 and 1.52. Carried through the ladder and integrated to the cutoff, the
+output noise is 450 uV rms at tt and the dynamic range 49.9 dB, against the 60 dB
+of the stretch row ``dr_model``. The design review's estimate of 57.6 dB (R8)
+counted the pairs alone. The stretch row is printed as it falls. Meeting it would
+need the array's noise, more than the pairs', to fall by about 10 dB, and no change
+was tried.

@@ -227,3 +227,73 @@ of the ``thd`` bench at tt, core extracted) gives -45.78 dB at worst and -54.84 
 the median, no seed failed and none above -38 dB; HD2 is the larger on 26 seeds. The
 8-seed rows in every sign-off give 9.35 to 9.83 MHz of cutoff and -7.8 to +17.7 mV of
 output common mode against vcm.
+
+5. Findings of the review of the model
+======================================
+
+The Python model, its decks and its agreement with the ``thd`` bench were reviewed
+against the transistor runs of ``make mechanisms`` (design note 15), DC sweeps of one
+unit of each k at tt and slow_cold, and the model's runs at the three corners. Each
+case below is covered by a row, a goal, a test or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 10 26 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - M1
+     - The stage deck held ia and ib still, and the stage's static cubic came out
+       at -74 dB at 280 mV, where the unit with its drains on the array gives
+       -104 dB. A two-dimensional fit for the error pairs' common mode doubled the
+       cubic again. The first agreement at tt (0.3 dB) was a coincidence.
+     - blocking
+     - The stage is swept into the array's diodes; D(v) from the free stage
+       replaces the grid fit (design note 16).
+     - Goal ``model_agreement_db``; the model's corners against the ``thd`` rows
+       (datasheet section 8).
+   * - M2
+     - A model of one pair's sweep sees perfect cancellation (first review, R6).
+     - risk
+     - Every pair is swept at its own bias and drain voltage in the stage, and
+       vR comes from G2 into its own Rref with the loads across it.
+     - ``make rref``: the model against the ``thd`` bench with every undrawn Rref
+       scaled by 0.98 and 1.02 (results below).
+   * - M3
+     - The Rref time constant was read from the phase of vR against its 100 kHz
+       value, 10 percent short. The pole sets the residue at tt (design note 15),
+       so the error was 0.9 dB.
+     - major
+     - The phase is taken against the input.
+     - Goal ``model_agreement_db``.
+   * - M4
+     - Three pair noises plus 4kTR give half the unit's noise density; the output
+       array gives 70 percent of the noise power.
+     - major (stretch row)
+     - The model takes the ``.noise`` total by group, the array's share scaled by
+       1/k (design note 17).
+     - ``tests/test_noise.py``; stretch row ``dr_model`` printed at every corner.
+   * - M5
+     - The arrays of k = 0.66 and 1.52 have a cubic term (-76.2 and -81.3 dB at
+       280 mV at slow_cold) that the k = 1 array does not, and the model reads
+       4.3 dB worse than the transistors at slow_cold.
+     - minor (the goal is at tt)
+     - The model takes each k from its own sweep. The remaining gap is listed in
+       the datasheet as a limitation of the model.
+     - The model bench at slow_cold against row ``thd``.
+   * - M6
+     - Error pairs sized unlike G1 and G2 (a slip in one netlist line) leave the
+       cubic term uncancelled, and no row on transistors at every corner would
+       catch a change of 29 dB that still meets -40 dB.
+     - risk
+     - The model's sweeps print the cancellation G3 gm times Reff over G1 gm.
+     - Row ``model_cancellation`` (0.95 to 1.05); fault F2 fails it (0.62).
+   * - M7
+     - The model's solver and fits could add a floor of their own.
+     - risk
+     - None needed.
+     - ``tests/test_model.py``: a linear ladder gives -252 dB, and known
+       polynomials come back from the fits and the cancellation.
