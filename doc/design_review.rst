@@ -65,8 +65,8 @@ the run that now covers it. A bench named here is a deck in ``bench/`` run by
      - risk to the model agreement
      - The THD bench's floor is shown on a linear rppd and cap_cmim deck with the
        same source, step and tolerances.
-     - ``floor`` bench, row ``thd_floor`` (at most -60 dB). The model is not built
-       yet and stands in ``signoff/pending``.
+     - ``floor`` bench, row ``thd_floor`` (at most -60 dB); the model's sweeps and
+       goal ``model_agreement_db`` (case M2 below, ``make rref``).
    * - R7
      - The capacitor range and node swings of the plan were wrong; nodeL peaks at
        1.82 times the input with equal units.
@@ -79,7 +79,7 @@ the run that now covers it. A bench named here is a deck in ``bench/`` run by
      - The dynamic range at 4 mA falls short of the 60 dB stretch row.
      - minor
      - None: the stretch row is recorded as it falls.
-     - The model's ``dr_db``, not built yet (``signoff/pending``).
+     - Stretch row ``dr_model`` on the model's ``dr_db`` at every corner (case M4).
    * - R9
      - At code 0 every output leg is off and the filter nodes have no DC drive,
        while current still flows.
