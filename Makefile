@@ -93,6 +93,15 @@ mechanisms: layout
 	$(MECHANISMS) thd_all --at cextra=0,-27.7f,-41.6f,55.5f --out build/mechanisms/thd_all_cextra
 	$(MECHANISMS) thd_all --at gtrim=0.811u,-0.795u --out build/mechanisms/thd_all_trim
 
+# records too long for CI, on the model at tt: THD against amplitude and
+# frequency, two-tone IM3 and the dynamic range at every code; the tables
+# and plots go into the datasheet, failures too
+records: layout
+	@status=0; \
+	signoff sim bench/records.toml records --corner tt --out build/records -j 1 || status=$$?; \
+	$(PYTHON) doc/records.py build/records --corner tt --rst doc/datasheet.rst || exit 1; \
+	exit $$status
+
 # the model against the thd bench with Rref of every undrawn stage scaled
 # by 0.98 and 1.02, both on the schematic, in copies of the project and
 # outside CI; bench/rref.py prints the table for the design review
@@ -106,7 +115,7 @@ rref: layout
 		grep -q "l=$$($(PYTHON) -c "print(round(48.4 * $$scale, 3))")u" $$copy/ip/ffgm_in.spice || exit 1; \
 	done
 	@status=0; for scale in $(RREF_SCALES); do \
-		(cd build/rref/$$scale && signoff sim signoff/filter.toml thd model --corner tt --schematic \
+		(cd build/rref/$$scale && signoff sim signoff/filter.toml thd model --corner tt --schematic --samples 0 \
 			--out build/run -j 2 > run.log 2>&1) & \
 	done; wait; \
 	$(PYTHON) bench/rref.py $(addprefix build/rref/,$(RREF_SCALES)) || status=1; exit $$status

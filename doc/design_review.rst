@@ -297,3 +297,38 @@ case below is covered by a row, a goal, a test or a recorded run.
      - None needed.
      - ``tests/test_model.py``: a linear ladder gives -252 dB, and known
        polynomials come back from the fits and the cancellation.
+
+Results of the model's runs
+---------------------------
+
+``make rref`` ran the ``thd`` bench and the model at tt in copies of the project
+whose undrawn stages have Rref drawn 2 percent shorter and longer, every stage from
+its schematic. The model follows the transistors as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rref length scale
+     - ``thd`` bench (dB)
+     - Model (dB)
+     - Model less bench (dB)
+   * - 0.98
+     - -74.48
+     - -73.58
+     - +0.90
+   * - 1.00
+     - -77.84
+     - -78.55
+     - -0.71
+   * - 1.02
+     - -71.76
+     - -72.81
+     - -1.05
+
+The records of ``make records`` on the model at tt follow the transistor runs of
+``make mechanisms``: -102.7, -90.6, -78.6, -67.0 and -55.1 dB at 100, 200, 400, 800
+and 1200 mVpp against -101.5, -89.6, -77.6, -66.3 and -56.3 dB, and -99.5, -67.1 and
+-60.3 dB at 300 kHz, 2 MHz and 3 MHz against -99.8, -65.2 and -58.4 dB. At 100 kHz
+the model gives -125.8 dB where the transistors give -92.9 dB, because the static
+residue that is left there is below the model's fit. The 1000 and 1200 mVpp points
+lie beyond the +-0.5 V over which the stage's series are fitted.

@@ -9,19 +9,11 @@ from model.array import FitError
 from model.build import build
 from model.harmonics import SpectrumError, db, fundamental, harmonic_ratios
 from model.ladder import NetlistError
-from model.noise import METHOD, SIGNAL_RMS, dynamic_range_db, output_noise, unit_noise
+from model.noise import METHOD, SIGNAL_RMS, dynamic_range_db, output_noise, unit_noise, unit_psd
 from model.spice import SimulationError, Workspace
 
 AMPLITUDE = 0.2
 FREQUENCY = 1e6
-
-
-def unit_psd(noise, k):
-    """Input-referred PSD of a unit of scale k. The stage's pairs and Rref
-    do not change with k. The rest is almost all output array, whose
-    current noise grows as k while Gm grows as k, so it falls as 1/k."""
-    stage = noise.parts["G1"] + noise.parts["G2"] + noise.parts["error"] + noise.parts["Rref"]
-    return stage + noise.parts["rest"] / k
 
 
 def main():
@@ -47,7 +39,7 @@ def main():
     figures["out_peak_mv"] = 1e3 * fundamental(output)
     figures["noise_uv"] = 1e6 * rms
     figures["dr_db"] = dynamic_range_db(SIGNAL_RMS, rms)
-    print(f"noise: {METHOD}, carried through the state-space ladder and integrated to the cutoff")
+    print(f"noise: {METHOD}, carried through the state-space ladder and integrated from 1 kHz to the cutoff")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -174,8 +174,9 @@ class Ladder:
                 gains[row, column] = abs(gain) ** 2
         return gains
 
-    def cutoff(self, low=1e5, high=1e8, points=4000):
-        """The -3 dB frequency against the gain at `low`."""
+    def cutoff(self, low=1e3, high=1e8, points=4000):
+        """The -3 dB frequency against the gain at `low`, which must lie below
+        the passband ripple at every code."""
         frequencies = np.geomspace(low, high, points)
         gain = 20 * np.log10(np.abs(self.response(frequencies)))
         below = np.nonzero(gain < gain[0] - 3)[0]

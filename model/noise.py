@@ -86,3 +86,12 @@ def output_noise(frequency, input_psd, gains, f_high):
 
 def dynamic_range_db(signal_rms, noise_rms):
     return float(20 * np.log10(signal_rms / noise_rms))
+
+
+def unit_psd(noise, k):
+    """Input-referred PSD of a unit of scale k. The stage's pairs and Rref
+    do not change with k. The rest is almost all output array, whose
+    current noise power grows as k while Gm squared grows as k^2, so its
+    input-referred share falls as 1/k."""
+    stage = noise.parts["G1"] + noise.parts["G2"] + noise.parts["error"] + noise.parts["Rref"]
+    return stage + noise.parts["rest"] / k

@@ -11,12 +11,11 @@ import time
 import numpy as np
 from scipy.integrate import solve_ivp
 
-from model.__main__ import unit_psd
 from model.array import FitError
 from model.build import build
 from model.harmonics import SpectrumError, db, fundamental, harmonic_ratios
 from model.ladder import NetlistError
-from model.noise import METHOD, SIGNAL_RMS, dynamic_range_db, output_noise, unit_noise
+from model.noise import METHOD, SIGNAL_RMS, dynamic_range_db, output_noise, unit_noise, unit_psd
 from model.spice import SimulationError, Workspace
 
 AMPLITUDES_MVPP = (100, 200, 400, 600, 800, 1000, 1200)
@@ -41,12 +40,10 @@ MODEL_ERRORS = (SimulationError, FitError, NetlistError, SpectrumError, ValueErr
 # ----------------------------------------------------------
 # tables
 # ----------------------------------------------------------
-def cell(value, digits):
-    if isinstance(value, str):
-        return value
+def cell(value, form=".2f"):
     if value is None or not math.isfinite(value):
         return "-"
-    return f"{value:.{digits}f}"
+    return format(value, form)
 
 
 def status(error=None):
@@ -100,7 +97,7 @@ def amplitude_records(ladder, folder):
             record, error = tone_row(ladder, amplitude, TONE), None
         except MODEL_ERRORS as caught:
             record, error, failed = {}, caught, True
-        rows.append([str(amplitude)] + [cell(record.get(name), 2) for name in header[1:-1]] + [status(error)])
+        rows.append([str(amplitude)] + [cell(record.get(name)) for name in header[1:-1]] + [status(error)])
         print_figure(f"thd_{amplitude}mvpp_db", record.get("thd_db"))
         print_figure(f"hd3_{amplitude}mvpp_db", record.get("hd3_db"))
     write_table(os.path.join(folder, "thd_amplitude.txt"), header, rows)
@@ -117,7 +114,7 @@ def frequency_records(ladder, folder):
         except MODEL_ERRORS as caught:
             record, error, failed = {}, caught, True
         cycles = str(record.get("cycles", "-"))
-        rows.append([str(kilohertz), cycles] + [cell(record.get(name), 2) for name in header[2:-1]]
+        rows.append([str(kilohertz), cycles] + [cell(record.get(name)) for name in header[2:-1]]
                     + [status(error)])
         print_figure(f"thd_{kilohertz}khz_db", record.get("thd_db"))
     write_table(os.path.join(folder, "thd_frequency.txt"), header, rows)
@@ -164,7 +161,7 @@ def intermodulation_records(ladder, folder):
         level = levels.get(name)
         dbc = 20 * math.log10(level / reference) if level else None
         figures[name] = dbc
-        rows.append([name, str(round(frequency / 1e3)), cell(level and 2e3 * level, 3), cell(dbc, 2),
+        rows.append([name, str(round(frequency / 1e3)), cell(level and 2e3 * level, ".4g"), cell(dbc),
                      status(error)])
     write_table(os.path.join(folder, "im3.txt"), header, rows)
     print_figure("im3_low_dbc", figures["2f1-f2"])
@@ -176,12 +173,16 @@ def intermodulation_records(ladder, folder):
 # dynamic range at every code
 # ----------------------------------------------------------
 def code_noise(workspace, model):
-    """Output noise density at the noise deck's frequencies, and the cutoff."""
+    """Output noise density at the noise deck's frequencies, and the cutoff.
+
+    The cutoff is taken against the gain at 1 kHz, not at the 100 kHz of
+    Ladder.cutoff's default, because 100 kHz falls in the passband ripple
+    at the lowest codes (0.4 dB down at code 1)."""
     noise = unit_noise(workspace)
     ladder = model.ladder
     gains = ladder.noise_gains(noise.frequency)
     psd = np.array([unit_psd(noise, unit.k) for unit in ladder.units])
-    return noise.frequency, psd, gains, ladder.cutoff()
+    return noise.frequency, psd, gains, ladder.cutoff(low=1e3)
 
 
 def dynamic_range_records(workspace, model, codes, folder):
@@ -209,8 +210,8 @@ def dynamic_range_records(workspace, model, codes, folder):
         except MODEL_ERRORS as caught:
             error, failed = caught, True
             print(f"records: code {code}: {error}", file=sys.stderr)
-        rows.append([str(code), cell(record.get("cutoff_mhz"), 4), cell(record.get("noise_uv"), 1),
-                     cell(record.get("dr_db"), 2), status(error)])
+        rows.append([str(code), cell(record.get("cutoff_mhz"), ".4f"), cell(record.get("noise_uv"), ".1f"),
+                     cell(record.get("dr_db")), status(error)])
         print_figure(f"dr_code{code:02d}_db", record.get("dr_db"))
         print(f"code {code}: {time.monotonic() - started:.0f} s", file=sys.stderr)
     write_table(os.path.join(folder, "dynamic_range.txt"), header, rows)

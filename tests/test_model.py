@@ -30,8 +30,8 @@ def series(*coefficients, x=SWEEP, order=9):
     return PowerSeries(x, np.polynomial.polynomial.polyval(x, coefficients), order)
 
 
-def no_cross(v, x):
-    return 0.0 * v * x
+def no_common(v):
+    return 0.0 * v
 
 
 # ---------------------------------------------------------
@@ -97,7 +97,7 @@ def symmetric_stage(r, error_sign=1.0):
     pair = (0, G1, 0, G3)
     reference = series(*(r * value for value in pair))
     return FeedforwardStage(series(*pair), reference, series(*(error_sign * value for value in pair)),
-                            no_cross, tau=1e-12)
+                            no_common, tau=1e-12)
 
 
 def static_series(stage):
@@ -131,7 +131,7 @@ def test_wrong_sign_or_double_r_is_seen():
 def test_gm_r_and_cubic_cancellation():
     # gm_r = 110u * 0.95 / 100u, cubic_cancellation = 110u * -0.4 / -50u
     stage = FeedforwardStage(series(0, 100e-6, 0, -50e-6), series(0, 0.95, 0, -0.4),
-                             series(0, 110e-6, 0, -30e-6), no_cross, tau=1e-12)
+                             series(0, 110e-6, 0, -30e-6), no_common, tau=1e-12)
     assert stage.gm_r == pytest.approx(1.045, rel=1e-9)
     assert stage.cubic_cancellation == pytest.approx(0.88, rel=1e-9)
     assert stage.linear(0.0) == pytest.approx(100e-6 + 110e-6 * 0.05, rel=1e-9)
@@ -283,7 +283,7 @@ def test_garbled_netlist():
 def linear_ladder():
     # exact linear parts, 1 pF for every MIM half, lags far above the band
     units, mims, wires = read_filter(FILTER)
-    stage = FeedforwardStage(series(0, G1), series(0, 1.0), series(0, G1), no_cross, tau=1e-12)
+    stage = FeedforwardStage(series(0, G1), series(0, 1.0), series(0, G1), no_common, tau=1e-12)
     arrays = {k: OutputArray(k, series(0, k), series(0.0), 20e-15, tau=1e-12) for k in set(UNITS.values())}
     capacitors = [(a, b, 1e-12) for a, b, _, _ in mims]
     capacitors += [(a, b, c) for a, b, c in wires if a not in ("ia", "ib", "ntail")]
