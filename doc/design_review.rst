@@ -329,6 +329,7 @@ The records of ``make records`` on the model at tt follow the transistor runs of
 ``make mechanisms``: -102.7, -90.6, -78.6, -67.0 and -55.1 dB at 100, 200, 400, 800
 and 1200 mVpp against -101.5, -89.6, -77.6, -66.3 and -56.3 dB, and -99.5, -67.1 and
 -60.3 dB at 300 kHz, 2 MHz and 3 MHz against -99.8, -65.2 and -58.4 dB. At 100 kHz
-the model gives -125.8 dB where the transistors give -92.9 dB, because the static
-residue that is left there is below the model's fit. The 1000 and 1200 mVpp points
+the model gives -125.8 dB where the transistors give -92.9 dB, more than their
+-99.8 dB at 300 kHz. The model has no term that grows towards low frequency, and
+the cause on transistors was not run down. The 1000 and 1200 mVpp points
 lie beyond the +-0.5 V over which the stage's series are fitted.
