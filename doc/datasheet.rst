@@ -100,7 +100,10 @@ The top cell ``filter`` has the following ports.
 =======================
 
 The figures below hold over the following conditions, which are also the corners
-of the sign-off.
+of the sign-off. Every bench drives the inputs from a differential source of 500 ohm
+per leg around vcm and loads each output with 1 pF to vss (0.95 and 1.05 pF in the
+load rows), and the supply comes through 1 ohm. The input tone is 1 MHz and
+400 mVpp differential, and the code is 31, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -1600,7 +1603,7 @@ times the effective Rref over G1's gm is 1.0126 at tt, 1.0127 at slow_cold and
 master's chord gm over its 75 mV step leaves.
 
 The noise is a ``.noise`` estimate of one unit at code 31, carried through the
-state-space ladder to the output and integrated to the model's cutoff. At 1 MHz the
+state-space ladder to the output and integrated from 1 kHz to the model's cutoff. At 1 MHz the
 unit's input-referred density is 84.0 nV/rtHz at tt, shared as listed below, and
 the output noise is 450 uV rms at tt, 401 uV at slow_cold and 514 uV at fast_hot. The
 dynamic range at 400 mVpp is therefore 50.0, 50.9 and 48.8 dB, under the 60 dB of
