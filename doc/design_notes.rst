@@ -353,8 +353,12 @@ cubic term is real: a DC sweep of a unit of each k with the stage driving the ar
 gives -76.2 and -81.3 dB at 280 mV and slow_cold, within 0.3 dB of the array deck's
 transfer applied to the stage's current. The mechanism that makes the filter at
 slow_cold 4.3 dB better than the model is not found. The array's transfer is taken
-with its outputs held at vcm, and its dependence on the output swing is a
-candidate that was not run.
+with its outputs held at vcm. Its sweep repeated with the outputs held 0.15 and
+0.3 V apart at slow_cold leaves the cubic term within 0.2 percent and adds a term
+in i squared times vo, about 10 dB under the array's own cubic at the nodes'
+swings, so the output swing is not the cause. The model is differential only, so
+the common mode that the arrays' even terms drive at twice the tone, and the CMFB's
+answer to it, are not in it; that candidate was not run.
 
 17. Noise of one unit and the dynamic range
 ===========================================
