@@ -12,9 +12,9 @@ from model.ladder import Ladder, read_filter
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FILTER = os.path.join(ROOT, "ip", "filter.spice")
 
-# sweep ranges: the differential input to +-1 V covers the records up to
-# 1.2 Vpp, the residue to +-0.4 V covers the error pairs' input up to
-# about 0.75 V of input
+# The sweeps reach +-1 V of input and +-0.4 V of residue, but the series
+# are fitted within +-0.5 V of input, where the filter's nodes stay up to
+# 1000 mVpp; larger records extrapolate.
 SPAN = 2.0
 STEP = 0.01
 RESIDUE = 0.4

@@ -38,16 +38,8 @@ rforcea ra forcea 1e15
 op
 let quiescent = -(vsensea#branch + vsenseb#branch) / 2
 echo "quiescent = $&quiescent"
-let ia_v = v(ia)
-let ib_v = v(ib)
-let ra_v = v(ra)
 let ntail_v = v(ntail)
-let vcm_v = v(vcm)
 echo "ntail = $&ntail_v"
-echo "vcm = $&vcm_v"
-echo "ia = $&ia_v"
-echo "ib = $&ib_v"
-echo "ra = $&ra_v"
 
 * sweep limits as variables, which outlive the plot they were made in
 set wr_singlescale
