@@ -502,8 +502,10 @@ MOS, 3.6 V and passives low moved to -30 C with 0.95 pF (row ``fc_cross_fast``).
 The ladder capacitors are scaled to the geometric centre of the two: ``ac`` runs
 with the core extracted gave 8.043 MHz and 11.947 MHz, which leaves 0.54 and
 0.44 percent of the 8 to 12 MHz window (design note 13). That margin holds only
-with the output load within 5 percent of 1 pF; each 5 percent of load moves the
-cutoff by about 0.25 percent.
+with the output load within 5 percent of 1 pF and without mismatch; each 5 percent
+of load moves the cutoff by about 0.25 percent. Mismatch moves the cutoff by up to
+4 percent on a seed at tt (row ``fc_mismatch``), so on some seeds at the extreme
+crossings the untrimmed cutoff falls outside the 8 to 12 MHz window.
 
 Crossings of the ranges
 -----------------------
@@ -1640,7 +1642,10 @@ slow_cold, and its noise is a ``.noise`` estimate. The dynamic range on the mode
 48.8 to 50.9 dB, under the 60 dB of the stretch row ``dr_model``, because the output
 array gives 70 percent of a unit's noise. Only the core is drawn; the other blocks run
 as schematics with wire estimates. The cutoff keeps about 0.5 percent of the window
-at the extreme crossings, and only with the output load within 5 percent of 1 pF.
+at the extreme crossings only with the output load within 5 percent of 1 pF and
+without mismatch. Mismatch moves it by up to 4 percent on a seed at tt (row
+``fc_mismatch``), so on some seeds at those crossings the untrimmed cutoff falls
+outside the 8 to 12 MHz window.
 The supply current reaches 4.0 mA at the crossing of fast MOS, 90 C, 3.0 V and low
 passives, where the specification gives no limit; the 4 mA limit holds at tt.
 HD2 under mismatch, set by the offsets of the G1 and G2 pairs, leaves 7.8 dB to the

@@ -214,6 +214,12 @@ the crossings of the ranges. Each case below is now a row of
        input stages carry its extracted wiring (design notes 7 to 9).
      - ``signoff run signoff/core.toml`` (DRC, LVS, ``stage`` bench, fault F3);
        every row of ``signoff/filter.toml``.
+   * - T7
+     - The datasheet gave the crossings' cutoff margin without its mismatch
+       condition.
+     - minor
+     - Sections 4 and 9 state that mismatch takes some seeds outside the window.
+     - Row ``fc_mismatch``.
 
 Results of the crossings and mismatch runs
 ------------------------------------------
